@@ -1,0 +1,32 @@
+* slice testbench circuit, shared by the slice decks
+* The deck sets leak_ua, release, fast_on and fast_end.
+
+* supply ramp of 0.2 us
+vdd vdd 0 pwl 0 0 0.2u {vdd}
+
+* I and Q reference tones, 400 mVppd, Q 90 degrees after I, 500 Ohm per side
+vrip rip 0 sin(1.5 0.1 5meg 0 0 0)
+vrin rin 0 sin(1.5 -0.1 5meg 0 0 0)
+vrqp rqp 0 sin(1.5 0.1 5meg 0 0 -90)
+vrqn rqn 0 sin(1.5 -0.1 5meg 0 0 -90)
+rrip rip refip 500
+rrin rin refin 500
+rrqp rqp refqp 500
+rrqn rqn refqn 500
+
+* leakage: floating Thevenin source, 30 degrees from I, 2 kOhm per side
+vleak leakp leakn sin(0 {4e-3*leak_ua} 5meg 0 0 30)
+rleakp leakp rxp 2k
+rleakn leakn rxn 2k
+
+* controls with 1 ns edges through 100 Ohm
+vclear clearsrc 0 pwl(0 0 0.2u {vdd} {release} {vdd} {release+1n} 0)
+vfast fastsrc 0 pwl(0 0 0.2u {vdd*fast_on} {fast_end} {vdd*fast_on} {fast_end+1n} 0)
+rclear clearsrc clear 100
+rfast fastsrc fast 100
+
+xdut vdd 0 refip refin refqp refqn rxp rxn outp outn fast clear kilnull_slice
+
+* external load on the outputs
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p

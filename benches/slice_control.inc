@@ -1,0 +1,17 @@
+* transient and record of the slice decks, which set the stop time
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd) v(outp) v(outn) v(xdut.wip) v(xdut.win) v(xdut.wqp) v(xdut.wqn) v(xdut.xbias.ns) v(xdut.vwcm) v(xdut.xcor_i.chop)
+tran 0.5n $stop 0 1n uic
+linearize
+let outd = v(outp) - v(outn)
+let wi = v(xdut.wip) - v(xdut.win)
+let wq = v(xdut.wqp) - v(xdut.wqn)
+let vcore = v(xdut.xbias.ns)
+let vwcm = v(xdut.vwcm)
+let power = -v(vdd) * i(vdd)
+let gate = v(xdut.xcor_i.chop)
+wrdata slice.dat outd wi wq vcore vwcm power gate
+.endc

@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that
+went in. Figures come from block decks at the corner named.
+
+Bias
+----
+
+Beta multiplier held at 2.6 uA (tt)
+  The PMOS mirror's diode sat on the wrong branch, behind an extra NMOS
+  cascode, so the loop had almost no gain. The diode was moved onto the branch
+  of the degenerated NMOS, which gives the usual beta multiplier, and the core
+  came up at 10.2 uA.
+
+V_GS multiplier starved its own device (tt)
+  The first common-mode references were V_GS multipliers on rppd dividers.
+  The dividers drew 13 uA from a 10 uA branch, so the device ran in weak
+  inversion and V_ocm came out at 1.30 V instead of 1.8 V. Both references
+  became two stacked diode-connected NMOS devices, sized for 1.81 V and 2.21 V.
+
+Integrator
+----------
+
+PMOS cascode in triode (tt)
+  The cascode gate diode was too weak, so the top cascode kept only 0.39 V of
+  V_SD against 0.41 V of overdrive. The OTA gain collapsed to about 3 and the
+  virtual ground followed the input. The diode was widened so the top sources
+  keep about 0.3 V and the cascode is well into saturation.
+
+OTA too slow for the loop (tt)
+  With a 20 uA tail the OTA had about 3 MHz of gain-bandwidth into its 6 pF
+  load, so the integrator lost 20 degrees at 1 MHz and the fast-range time
+  constant came out 46% long. The tail went to 80 uA and the input pair to
+  96/2 um in weak inversion. The integrator now loses 7 degrees at 1 MHz and
+  the rate is within 9% of R_i C_i.
+
+VGA
+---
+
+Full-scale current 14% low (tt)
+  Body effect lowers the bottom pair's gain as a source follower, so 0.2 V
+  peak across R_S gave 34.7 uA instead of 40 uA. R_S was cut from 4.17 kOhm
+  to 3.52 kOhm.
+
+DC imbalance of 3 to 7 uA per side into the TIA node (tt)
+  The load mirror's diodes ran at about 0.8 V of V_DS while the tails and the
+  centre sink ran at about 0.37 V, so the loads delivered more than the quad
+  drew. The tail and sink rppd were shortened by 3%.
+
+Mismatch DC up to 6.5 uA (ff_hot, samples)
+  The centre sink's diode was small (10 um^2) with only 0.08 V of
+  degeneration. A 20 um^2 diode and a 480 um wide sink with 0.1 V of
+  degeneration brought the worst of 12 samples to 3.9 uA.
+
+Tails near triode (ff_hot)
+  The tails kept 0.28 V of V_DS against 0.26 V of V_DSsat. They were widened.
+
+Noise above its budget line (ff_hot, 85 C)
+  The plan allows about 2.7 pA/rtHz for one VGA at full scale. Split tails
+  alone gave 3.3 pA because tail headroom at ff_hot caps the tail rppd at
+  1.7 kOhm. A centre-tapped R_S with a common sink, whose noise is common
+  mode, gave 2.85 pA, and a larger bottom pair gave 2.83 pA. Body effect
+  raises the R_S noise by about 1.22, and the load rppd is capped by headroom,
+  so the block stays 5% over its budget line. The specification's noise row
+  (10 pA at the TIA node) keeps a wide margin.
+
+TIA
+---
+
+Start-up latch (ss_cold)
+  At the first operating point both outputs sat at vss, which pulled the
+  inputs down through R_F and starved the input pair. The first-stage loads
+  now take all their current from the common-mode loop, and 2.5 uA pull-downs
+  turn the output stage on. From the latched state the cell recovers within
+  0.5 us, where without the pull-downs it stayed at 0.14 V.
+
+Differential margin of 26 to 30 degrees with an open source (tt)
+  With C_F = 0.12 pF and R_z near 1/gm of the output stage, R_F alone set
+  the feedback pole. Raising C_F to 0.38 pF restored 53 degrees but cost
+  15 degrees of phase at 5 MHz. The fix was a large R_z (2.9 kOhm, zero near
+  130 MHz) with C_c = 0.49 pF and C_F = 0.15 pF: at least 56 degrees with an
+  open source at every corner, and 8 degrees at 5 MHz.
+
+5 MHz phase read too low (tt)
+  The bench first divided by the current through the 2 kOhm source, which
+  hid the op amp's lag (-3.7 degrees). It now divides by the Norton current,
+  which is what the VGA currents see, and reads -6.5 degrees.
+
+Op-amp noise of 8.7 nV/rtHz (tt)
+  Input-pair flicker noise and the PMOS loads dominated. The input pair went
+  to 64/0.8 um and the loads got 1 kOhm of rppd degeneration: 6.6 nV/rtHz.
+
+First-stage loads in triode (ff_hot)
+  2 kOhm of load degeneration dropped too much at 1.6 times the bias current.
+  It became 1 kOhm, which leaves 0.28 V of margin.
+
+Output common mode 1.84 V (ff_hot)
+  The common-mode loop had too little gain, and its 2/1 um error pair put its
+  tail node in triode. Widening the pair alone cut the common-mode margin to
+  45 degrees. The error amplifier's diodes now carry twice the current, with
+  a load-to-diode ratio of 3: output common mode within 10 mV of vocm and at
+  least 54.9 degrees of margin.
+
+Operating point at -40 C
+  Newton iteration fails from a zero start and ngspice falls back to a short
+  transient, which is a power-up of the cell. The TIA benches check that the
+  outputs came up at vocm and print no figure otherwise.
+
+HD3 floor of -70 dBc in a scratch check
+  The DFT window repeated its last sample, which set a false floor. The last
+  sample is dropped, and the result agrees with ngspice's fourier.
+
+Correlator
+----------
+
+Limiter offset of 3 mV sigma per phase (tt)
+  The PMOS diode loads (4 um^2) and second-stage pairs (2 um^2) were small
+  behind a first stage with a gain of only 2.8. Loads of 18 um^2 and second
+  pairs of 8 um^2 with 16 um^2 mirrors brought it to 1.7 to 2.0 mV.
+
+Delay of 11.4 ns (ss_cold)
+  The larger devices slowed the first stage's output pole and the second
+  stage, which must swing 1.3 V after each zero crossing. Both stages now run
+  80 uA, and the followers went from 150 to 120 uA to hold the block near
+  0.5 mA. The delay is 6.4 ns at ss_cold.
+
+Phases switching 1.2 mV apart (tt)
+  The second stage's balance point (vdd - 1.22 V) sat below the first
+  inverter's threshold. Doubling the mirror PMOS moved it to vdd - 1.05 V,
+  which left 0.3 mV at tt and 0.9 mV at ff_hot.

@@ -1,0 +1,213 @@
+# Post script of the slice benches: cancellation, settling, ringing and power
+# from the table that the deck writes (slice.dat in the run folder).
+# Usage: tclsh measure/slice.tcl ?-track? ?folder?   (default: $SIGNOFF_DIR)
+
+source [file join [file dirname [info script]] waves.tcl]
+
+namespace eval slice {
+    variable tone 5e6
+    variable ready_at 2.4e-6
+    variable release 3.0e-6
+    variable fast_end 6.0e-6
+    variable track_end 7.8e-6
+    variable step 10e-9
+
+    # tracking range from the release (slice_track)
+    variable track_only_end 11.0e-6
+    variable least_half_travel 0.25e-6
+    variable least_fall_db 20.0
+}
+
+# One-cycle means of a column, on windows ending at start + step ... stop
+proc slice::sliding_mean {times values start stop} {
+    variable tone
+    variable step
+    set period [expr {1.0 / $tone}]
+    set result {}
+    set count [expr {int(floor(($stop - $start) / $step + 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set end [expr {$start + $k * $step}]
+        lappend result [waves::window_mean $times $values [expr {$end - $period}] $end]
+    }
+    return $result
+}
+
+# Ringing of the weight vector over [start, stop] about its value at stop
+proc slice::weight_ringing {times wi wq start stop} {
+    variable tone
+    set period [expr {1.0 / $tone}]
+    set mean_i [slice::sliding_mean $times $wi $start $stop]
+    set mean_q [slice::sliding_mean $times $wq $start $stop]
+    set end_i [lindex $mean_i end]
+    set end_q [lindex $mean_q end]
+    set distances {}
+    foreach a $mean_i b $mean_q {
+        lappend distances [expr {hypot($a - $end_i, $b - $end_q)}]
+    }
+    return [waves::ringing $distances]
+}
+
+# Bias current and weight common mode within 1% of their end values
+proc slice::check_ready {times table} {
+    variable ready_at
+    set ready 1
+    foreach name {vcore vwcm} {
+        set values [dict get $table $name]
+        set early [waves::value_at $times $values $ready_at]
+        set final [lindex $values end]
+        set error [expr {abs($early - $final) / abs($final)}]
+        puts [format "ready_%s_error_pct = %.3f" $name [expr {100.0 * $error}]]
+        if {$error > 0.01} {
+            set ready 0
+        }
+    }
+    if {!$ready} {
+        error "bias or weight common mode not settled at [expr {$ready_at * 1e6}] us, no figure printed"
+    }
+}
+
+proc slice::read_record {folder} {
+    set table [waves::read_table [file join $folder slice.dat]]
+    foreach name {time outd wi wq vcore vwcm power gate} {
+        if {![dict exists $table $name]} {
+            error "column $name is missing from slice.dat"
+        }
+    }
+    return $table
+}
+
+# Time from start until the one-cycle mean of a weight first covers half of
+# its travel to its value at stop
+proc slice::half_travel {times values start stop} {
+    variable step
+    set means [slice::sliding_mean $times $values $start $stop]
+    set first [lindex $means 0]
+    set last [lindex $means end]
+    set travel [expr {$last - $first}]
+    if {$travel == 0} {
+        error "a weight does not move"
+    }
+    set k 0
+    foreach mean $means {
+        if {($mean - $first) / $travel >= 0.5} {
+            return [expr {$k * $step}]
+        }
+        incr k
+    }
+    error "a weight never covers half of its travel"
+}
+
+# Tracking range from the release. Ringing is printed only for a loop that
+# really runs in the tracking range: each weight takes longer than
+# least_half_travel to cover half its travel, and the residual falls by at
+# least least_fall_db. Both are printed as figures too, so a range pin stuck
+# in the fast range fails its own rows instead of passing the ringing row.
+proc slice::measure_track {folder} {
+    variable tone
+    variable ready_at
+    variable release
+    variable track_only_end
+    variable least_half_travel
+    variable least_fall_db
+    variable step
+
+    set table [slice::read_record $folder]
+    set times [dict get $table time]
+    set period [expr {1.0 / $tone}]
+    slice::check_ready $times $table
+
+    set outd [dict get $table outd]
+    set uncancelled [waves::cycle_amplitude $times $outd $tone $ready_at $release]
+    set residual [waves::cycle_amplitude $times $outd $tone [expr {$track_only_end - 3 * $period}] $track_only_end]
+    set cancel [expr {20.0 * log10($uncancelled / $residual)}]
+    puts [format "uncancelled_mv = %.3f" [expr {1e3 * $uncancelled}]]
+    puts [format "cancel_db = %.2f" $cancel]
+
+    # A residual still falling at the end has no settling time, and this
+    # figure has no limit, so it is left out with a note.
+    set track [waves::sliding_amplitude $times $outd $tone $release $track_only_end $step]
+    if {[catch {waves::settle_time $track $residual 1.0 $release} settle]} {
+        puts "slice: the residual is still falling at [expr {$track_only_end * 1e6}] us, so settle_us is not printed"
+    } else {
+        puts [format "settle_us = %.3f" [expr {1e6 * $settle}]]
+    }
+
+    set slow 1
+    foreach name {wi wq} {
+        set half [slice::half_travel $times [dict get $table $name] $release $track_only_end]
+        puts [format "half_travel_us = %.3f" [expr {1e6 * $half}]]
+        if {$half <= $least_half_travel} {
+            set slow 0
+        }
+    }
+    if {!$slow} {
+        puts [format "slice: a weight covers half its travel within %.2f us, so the loop is not in the tracking range; no ringing printed" [expr {1e6 * $least_half_travel}]]
+        return
+    }
+    if {$cancel < $least_fall_db} {
+        puts [format "slice: the residual falls by only %.1f dB, so the loop has not acquired; no ringing printed" $cancel]
+        return
+    }
+    set ringing [slice::weight_ringing $times [dict get $table wi] [dict get $table wq] $release $track_only_end]
+    puts [format "ringing_pct = %.2f" $ringing]
+}
+
+proc slice::measure {folder} {
+    variable tone
+    variable ready_at
+    variable release
+    variable fast_end
+    variable track_end
+    variable step
+
+    set table [slice::read_record $folder]
+    set times [dict get $table time]
+    set period [expr {1.0 / $tone}]
+    slice::check_ready $times $table
+
+    set outd [dict get $table outd]
+    set uncancelled [waves::cycle_amplitude $times $outd $tone $ready_at $release]
+    set residual_fast [waves::cycle_amplitude $times $outd $tone [expr {$fast_end - 3 * $period}] $fast_end]
+    set residual_track [waves::cycle_amplitude $times $outd $tone [expr {$track_end - 3 * $period}] $track_end]
+    puts [format "uncancelled_mv = %.3f" [expr {1e3 * $uncancelled}]]
+    puts [format "residual_mv = %.4f" [expr {1e3 * $residual_fast}]]
+    puts [format "cancel_db = %.2f" [expr {20.0 * log10($uncancelled / $residual_fast)}]]
+    puts [format "track_cancel_db = %.2f" [expr {20.0 * log10($uncancelled / $residual_track)}]]
+
+    # settling within 1 dB of the final fast-range residual
+    set track [waves::sliding_amplitude $times $outd $tone $release $fast_end $step]
+    set settle [waves::settle_time $track $residual_fast 1.0 $release]
+    puts [format "settle_us = %.3f" [expr {1e6 * $settle}]]
+
+    set ringing [slice::weight_ringing $times [dict get $table wi] [dict get $table wq] $release $fast_end]
+    puts [format "ringing_pct = %.2f" $ringing]
+
+    set power [waves::window_mean $times [dict get $table power] [expr {$track_end - 3 * $period}] $track_end]
+    puts [format "power_mw = %.3f" [expr {1e3 * $power}]]
+
+    set gate [dict get $table gate]
+    set first [waves::index_at $times $ready_at]
+    set gates [lrange $gate $first end]
+    puts [format "gate_low = %.3f" [tcl::mathfunc::min {*}$gates]]
+    puts [format "gate_high = %.3f" [tcl::mathfunc::max {*}$gates]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set procedure slice::measure
+    if {[lindex $argv 0] eq "-track"} {
+        set procedure slice::measure_track
+        set argv [lrange $argv 1 end]
+    }
+    if {[llength $argv] > 0} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "slice: no run folder given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {$procedure $folder} message]} {
+        puts stderr "slice: $message"
+        exit 1
+    }
+}

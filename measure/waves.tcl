@@ -1,0 +1,230 @@
+# Waveform arithmetic shared by the bench post scripts
+
+namespace eval waves {
+    namespace export read_table dft_amplitude cycle_mean settle_time ringing window_mean
+}
+
+# Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
+# Returns a dict of column name to list of values. Fails on a missing file,
+# a missing header, a ragged row or a value that is not a number.
+proc waves::read_table {path} {
+    if {![file readable $path]} {
+        error "waves: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "waves: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "waves: $path has no header line"
+    }
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "waves: $path has no header line"
+        }
+        set columns($name) {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "waves: $path line $row has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "waves: $path line $row: '$value' is not a number"
+            }
+            lappend columns($name) $value
+        }
+    }
+
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $columns($name)
+    }
+    return $table
+}
+
+# Index of the first sample at or after time t
+proc waves::index_at {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t > [lindex $times $high]} {
+        return [expr {$high + 1}]
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] < $t} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Check that [start, stop] lies inside the record
+proc waves::check_window {times start stop} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set tolerance [expr {1e-6 * ($last - $first)}]
+    if {$start < $first - $tolerance || $stop > $last + $tolerance || $stop <= $start} {
+        error "waves: window $start to $stop lies outside the record ($first to $last)"
+    }
+}
+
+# First and last sample of [start, stop], both ends included
+proc waves::window_indices {times start stop} {
+    check_window $times $start $stop
+    set slack [expr {1e-6 * ($stop - $start)}]
+    set first [index_at $times [expr {$start - $slack}]]
+    set last [expr {[index_at $times [expr {$stop + $slack}]] - 1}]
+    if {$last < $first + 1} {
+        error "waves: fewer than two samples between $start and $stop"
+    }
+    return [list $first $last]
+}
+
+# Amplitude of the component at frequency f over [start, stop], by a
+# trapezoidal single-bin DFT. The window should hold whole cycles.
+proc waves::dft_phasor {times values f start stop} {
+    lassign [window_indices $times $start $stop] first last
+    set omega [expr {2.0 * acos(-1) * $f}]
+    set real 0.0
+    set imaginary 0.0
+    set previous_t [lindex $times $first]
+    set previous_v [lindex $values $first]
+    set previous_c [expr {$previous_v * cos($omega * $previous_t)}]
+    set previous_s [expr {$previous_v * sin($omega * $previous_t)}]
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        set t [lindex $times $i]
+        set v [lindex $values $i]
+        set c [expr {$v * cos($omega * $t)}]
+        set s [expr {$v * sin($omega * $t)}]
+        set step [expr {$t - $previous_t}]
+        set real [expr {$real + 0.5 * $step * ($c + $previous_c)}]
+        set imaginary [expr {$imaginary + 0.5 * $step * ($s + $previous_s)}]
+        set previous_t $t
+        set previous_c $c
+        set previous_s $s
+    }
+    set span [expr {[lindex $times $last] - [lindex $times $first]}]
+    return [list [expr {2.0 * $real / $span}] [expr {2.0 * $imaginary / $span}]]
+}
+
+proc waves::dft_amplitude {times values f start stop} {
+    lassign [dft_phasor $times $values $f $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+# Mean of the one-cycle amplitudes of the cycles that tile [start, stop]
+proc waves::cycle_amplitude {times values f start stop} {
+    set period [expr {1.0 / $f}]
+    set count [expr {int(round(($stop - $start) / $period))}]
+    if {$count < 1 || abs($count * $period - ($stop - $start)) > 0.01 * $period} {
+        error "waves: $start to $stop is not a whole number of cycles at $f Hz"
+    }
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set begin [expr {$start + $k * $period}]
+        set sum [expr {$sum + [dft_amplitude $times $values $f $begin [expr {$begin + $period}]]}]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Mean value over [start, stop]
+proc waves::window_mean {times values start stop} {
+    lassign [window_indices $times $start $stop] first last
+    set area 0.0
+    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
+        set step [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
+        set area [expr {$area + 0.5 * $step * ([lindex $values $i] + [lindex $values [expr {$i - 1}]])}]
+    }
+    return [expr {$area / ([lindex $times $last] - [lindex $times $first])}]
+}
+
+# Sample at time t, by linear interpolation
+proc waves::value_at {times values t} {
+    set i [index_at $times $t]
+    if {$i <= 0} {
+        return [lindex $values 0]
+    }
+    if {$i >= [llength $times]} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times [expr {$i - 1}]]
+    set t1 [lindex $times $i]
+    set v0 [lindex $values [expr {$i - 1}]]
+    set v1 [lindex $values $i]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# One-cycle amplitude at frequency f for windows ending at start + step,
+# start + 2 step, ... up to stop. Returns a list of {end amplitude} pairs.
+proc waves::sliding_amplitude {times values f start stop step} {
+    set period [expr {1.0 / $f}]
+    set result {}
+    set count [expr {int(floor(($stop - $start) / $step + 1e-9))}]
+    for {set k 1} {$k <= $count} {incr k} {
+        set end [expr {$start + $k * $step}]
+        if {$end - $period < [lindex $times 0]} {
+            continue
+        }
+        lappend result [list $end [dft_amplitude $times $values $f [expr {$end - $period}] $end]]
+    }
+    return $result
+}
+
+# Time from start after which every one-cycle amplitude stays within
+# tolerance_db of final. Returns 0 when it never leaves that band.
+proc waves::settle_time {track final tolerance_db start} {
+    if {$final <= 0} {
+        error "waves: final amplitude must be positive"
+    }
+    set last_outside ""
+    foreach pair $track {
+        lassign $pair end amplitude
+        if {$amplitude <= 0 || abs(20.0 * log10($amplitude / $final)) > $tolerance_db} {
+            set last_outside $end
+        }
+    }
+    if {$last_outside eq ""} {
+        return 0.0
+    }
+    if {$last_outside >= [lindex $track end 0]} {
+        error "waves: the amplitude never settles within $tolerance_db dB"
+    }
+    return [expr {$last_outside - $start}]
+}
+
+# Largest rise of a distance after it has fallen, in percent of its first value.
+proc waves::ringing {distances} {
+    if {[llength $distances] < 2} {
+        error "waves: too few points for ringing"
+    }
+    set first [lindex $distances 0]
+    if {$first <= 0} {
+        error "waves: the starting distance must be positive"
+    }
+    set lowest $first
+    set rise 0.0
+    foreach d $distances {
+        if {$d < $lowest} {
+            set lowest $d
+        }
+        if {$d - $lowest > $rise} {
+            set rise [expr {$d - $lowest}]
+        }
+    }
+    return [expr {100.0 * $rise / $first}]
+}

@@ -1,0 +1,197 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here synth.tcl]
+set script [file join $here .. .. measure slice.tcl]
+set scratch [makeDirectory slice_scratch]
+
+# Distance of the weight vector from its final value, piecewise linear with
+# plateaus, so its one-cycle mean rises by exactly 0.15 after falling to 0.2.
+proc distance_at {x} {
+    set points {{0 1.0} {1.0e-6 0.2} {1.3e-6 0.2} {1.5e-6 0.35} {1.8e-6 0.35} {2.5e-6 0.0} {10e-6 0.0}}
+    if {$x <= 0} {
+        return 1.0
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a x0 d0
+        lassign $b x1 d1
+        if {$x <= $x1} {
+            return [expr {$d0 + ($d1 - $d0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return 0.0
+}
+
+# A slice record: 0.64 V uncancelled, exponential approach with tau to the
+# fast residual (cancel_fast dB) from 3.0 us, then the tracking residual.
+proc make_slice {folder args} {
+    array set option {cancel_fast 40.0 cancel_track 30.0 tau 0.2e-6 core_settles 0.5e-6}
+    array set option $args
+    file mkdir $folder
+    set uncancelled 0.64
+    set fast [expr {$uncancelled / pow(10, $option(cancel_fast) / 20.0)}]
+    set tracked [expr {$uncancelled / pow(10, $option(cancel_track) / 20.0)}]
+    set omega [expr {2.0 * acos(-1) * 5e6}]
+    set rows {}
+    foreach t [synth::times 0 7.8e-6 1e-9] {
+        if {$t < 3e-6} {
+            set amplitude $uncancelled
+        } elseif {$t < 6e-6} {
+            set amplitude [expr {$fast + ($uncancelled - $fast) * exp(-($t - 3e-6) / $option(tau))}]
+        } else {
+            set amplitude $tracked
+        }
+        set outd [expr {$amplitude * sin($omega * $t + 0.4)}]
+        set d [distance_at [expr {$t - 3e-6}]]
+        set ripple [expr {0.01 * sin(2.0 * $omega * $t)}]
+        set wi [expr {0.3 * (1.0 - $d) + $ripple}]
+        set wq [expr {-0.4 * (1.0 - $d) - $ripple}]
+        if {$t < $option(core_settles)} {
+            set vcore [expr {0.14 * $t / $option(core_settles)}]
+        } else {
+            set vcore 0.14
+        }
+        set power [expr {0.012 + 0.001 * sin($omega * $t)}]
+        set gate [expr {sin($omega * $t) > 0 ? 3.3 : 0.0}]
+        lappend rows [list $t $outd $wi $wq $vcore 2.2 $power $gate]
+    }
+    synth::write_table [file join $folder slice.dat] {time outd wi wq vcore vwcm power gate} $rows
+}
+
+set good [file join $scratch good]
+make_slice $good
+
+test slice-cancel {cancellation figures of a known record} -body {
+    lassign [synth::run_post $script $good] code output
+    set cancel [synth::figure $output cancel_db]
+    set tracked [synth::figure $output track_cancel_db]
+    list $code [expr {abs($cancel - 40.0) <= 0.02}] [expr {abs($tracked - 30.0) <= 0.02}]
+} -result {0 1 1}
+
+test slice-settle {settling of a known exponential, 1.34 us plus half a cycle} -body {
+    lassign [synth::run_post $script $good] code output
+    set settle [synth::figure $output settle_us]
+    expr {abs($settle - 1.44) <= 0.02}
+} -result 1
+
+test slice-ringing {ringing of a known weight path} -body {
+    lassign [synth::run_post $script $good] code output
+    synth::figure $output ringing_pct
+} -result 15.00
+
+test slice-power-gates {power and mixer gate levels} -body {
+    lassign [synth::run_post $script $good] code output
+    list [synth::figure $output power_mw] [synth::figure $output gate_low] [synth::figure $output gate_high]
+} -result {12.000 0.000 3.300}
+
+# with tau of 0.3 us the final residual still holds 1.4% of decay, which
+# moves the 1 dB point to 0.3 ln(99 / 0.138) = 1.97 us, plus half a cycle
+test slice-slow-settle {a slower loop settles later} -body {
+    set folder [file join $scratch slow]
+    make_slice $folder tau 0.3e-6
+    lassign [synth::run_post $script $folder] code output
+    set settle [synth::figure $output settle_us]
+    expr {abs($settle - 2.07) <= 0.03}
+} -result 1
+
+test slice-not-ready {a core that settles late prints no figure} -body {
+    set folder [file join $scratch late]
+    make_slice $folder core_settles 2.6e-6
+    lassign [synth::run_post $script $folder] code output
+    list $code [synth::figure $output cancel_db] [string match *not\ settled* $output]
+} -result {1 {} 1}
+
+test slice-missing {a missing record fails} -body {
+    set folder [file join $scratch empty]
+    file mkdir $folder
+    lassign [synth::run_post $script $folder] code output
+    list $code [string match *cannot\ read* $output]
+} -result {1 1}
+
+test slice-garbled {a garbled record fails} -body {
+    set folder [file join $scratch garbled]
+    file mkdir $folder
+    set handle [open [file join $folder slice.dat] w]
+    puts $handle "time outd wi wq vcore vwcm power gate"
+    puts $handle "0 0 0 0 0 2.2 0.01 0"
+    puts $handle "1e-9 0 0 0 x 2.2 0.01 0"
+    close $handle
+    lassign [synth::run_post $script $folder] code output
+    list $code [synth::figure $output cancel_db]
+} -result {1 {}}
+
+test slice-missing-column {a record without the weights fails} -body {
+    set folder [file join $scratch nocolumn]
+    file mkdir $folder
+    synth::write_table [file join $folder slice.dat] {time outd} {{0 0} {1e-9 0} {2e-9 0}}
+    lassign [synth::run_post $script $folder] code output
+    list $code [string match *column* $output]
+} -result {1 1}
+
+# A tracking-range record: weights approach their final values with time
+# constants tau_i and tau_q, the residual falls by cancel dB with tau.
+proc make_track {folder args} {
+    array set option {tau_i 1.0e-6 tau_q 1.2e-6 tau 1.0e-6 cancel 40.0}
+    array set option $args
+    file mkdir $folder
+    set uncancelled 0.64
+    set final [expr {$uncancelled / pow(10, $option(cancel) / 20.0)}]
+    set omega [expr {2.0 * acos(-1) * 5e6}]
+    set rows {}
+    foreach t [synth::times 0 11e-6 1e-9] {
+        set x [expr {$t - 3e-6}]
+        if {$x < 0} {
+            set amplitude $uncancelled
+            set wi 0.0
+            set wq 0.0
+        } else {
+            set amplitude [expr {$final + ($uncancelled - $final) * exp(-$x / $option(tau))}]
+            set wi [expr {0.3 * (1.0 - exp(-$x / $option(tau_i)))}]
+            set wq [expr {-0.2 * (1.0 - exp(-$x / $option(tau_q)))}]
+        }
+        set outd [expr {$amplitude * sin($omega * $t)}]
+        lappend rows [list $t $outd $wi $wq 0.14 2.2 0.012 0.0]
+    }
+    synth::write_table [file join $folder slice.dat] {time outd wi wq vcore vwcm power gate} $rows
+}
+
+# half travel of a one-cycle mean lags tau ln 2 by half a cycle
+test track-slow {a loop in the tracking range prints its ringing} -body {
+    set folder [file join $scratch track]
+    make_track $folder
+    lassign [synth::run_post $script -track $folder] code output
+    lassign [synth::figure $output half_travel_us] half_i half_q
+    list $code [expr {abs($half_i - (log(2.0) + 0.1)) <= 0.02}] [expr {abs($half_q - (1.2 * log(2.0) + 0.1)) <= 0.02}] [synth::figure $output ringing_pct]
+} -result {0 1 1 0.00}
+
+test track-fast-i {a fast I weight means the range pin did not select tracking} -body {
+    set folder [file join $scratch fast_i]
+    make_track $folder tau_i 0.1e-6
+    lassign [synth::run_post $script -track $folder] code output
+    list $code [llength [synth::figure $output half_travel_us]] [synth::figure $output ringing_pct] [string match *not\ in\ the\ tracking\ range* $output]
+} -result {0 2 {} 1}
+
+test track-fast-q {the same with the Q weight fast} -body {
+    set folder [file join $scratch fast_q]
+    make_track $folder tau_q 0.1e-6
+    lassign [synth::run_post $script -track $folder] code output
+    list $code [llength [synth::figure $output half_travel_us]] [synth::figure $output ringing_pct] [string match *not\ in\ the\ tracking\ range* $output]
+} -result {0 2 {} 1}
+
+test track-still-falling {a residual still falling at the end has no settling time but keeps its ringing} -body {
+    set folder [file join $scratch still_falling]
+    make_track $folder cancel 80.0
+    lassign [synth::run_post $script -track $folder] code output
+    list $code [synth::figure $output settle_us] [synth::figure $output ringing_pct] [string match *still\ falling* $output]
+} -result {0 {} 0.00 1}
+
+test track-no-fall {a residual that falls by less than 20 dB prints no ringing} -body {
+    set folder [file join $scratch no_fall]
+    make_track $folder cancel 15.0
+    lassign [synth::run_post $script -track $folder] code output
+    set cancel [synth::figure $output cancel_db]
+    list $code [expr {abs($cancel - 15.0) <= 0.05}] [synth::figure $output ringing_pct] [string match *has\ not\ acquired* $output]
+} -result {0 1 {} 1}
+
+cleanupTests

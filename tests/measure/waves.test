@@ -1,0 +1,116 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. measure waves.tcl]
+source [file join $here synth.tcl]
+set scratch [makeDirectory waves_scratch]
+
+test read-table-columns {a table reads back by column name} -body {
+    set path [file join $scratch good.dat]
+    synth::write_table $path {time a b} {{0 1 2} {1e-9 3 4} {2e-9 5 6}}
+    set table [waves::read_table $path]
+    list [dict get $table a] [dict get $table b]
+} -result {{1 3 5} {2 4 6}}
+
+test read-table-missing {a missing file fails} -body {
+    waves::read_table [file join $scratch none.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-table-garbled {a value that is not a number fails} -body {
+    set path [file join $scratch garbled.dat]
+    synth::write_table $path {time a} {{0 1} {1e-9 nan?} {2e-9 3}}
+    waves::read_table $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-table-ragged {a short row fails} -body {
+    set path [file join $scratch ragged.dat]
+    synth::write_table $path {time a b} {{0 1 2} {1e-9 3} {2e-9 5 6}}
+    waves::read_table $path
+} -returnCodes error -match glob -result {*fields*}
+
+test read-table-no-header {a table without names fails} -body {
+    set path [file join $scratch bare.dat]
+    synth::write_table $path {0 1} {{1e-9 3} {2e-9 5}}
+    waves::read_table $path
+} -returnCodes error -match glob -result {*header*}
+
+test dft-amplitude {the 5 MHz amplitude of a tone with DC and a third harmonic} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    set values [synth::add [synth::tone $times 0.3 5e6 0.7] [synth::tone $times 0.1 15e6] [synth::constant $times 1.8]]
+    format %.4f [waves::dft_amplitude $times $values 5e6 0.2e-6 0.8e-6]
+} -result 0.3000
+
+test dft-third-harmonic {the 15 MHz bin sees only the harmonic} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    set values [synth::add [synth::tone $times 0.3 5e6 0.7] [synth::tone $times 0.1 15e6]]
+    format %.4f [waves::dft_amplitude $times $values 15e6 0.2e-6 0.8e-6]
+} -result 0.1000
+
+test dft-outside {a window outside the record fails} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    waves::dft_amplitude $times [synth::tone $times 1 5e6] 5e6 0.8e-6 1.2e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
+test cycle-amplitude-whole {cycle windows must be whole} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    waves::cycle_amplitude $times [synth::tone $times 1 5e6] 5e6 0 0.5e-6
+} -returnCodes error -match glob -result {*whole number of cycles*}
+
+test window-mean {the mean of a tone over whole cycles is its offset} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    set values [synth::add [synth::tone $times 0.5 5e6] [synth::constant $times 0.25]]
+    format %.4f [waves::window_mean $times $values 0.2e-6 0.6e-6]
+} -result 0.2500
+
+# settling: an amplitude that falls to its final value as 1 + 10 exp(-t/tau)
+# leaves the 1 dB band for the last time at tau ln(10 / (10^(1/20) - 1))
+test settle-from-above {settling from above} -body {
+    set tau 0.2e-6
+    set track {}
+    for {set k 1} {$k <= 600} {incr k} {
+        set t [expr {$k * 5e-9}]
+        lappend track [list [expr {1e-6 + $t}] [expr {0.01 * (1 + 10 * exp(-$t / $tau))}]]
+    }
+    set expected [expr {$tau * log(10 / (pow(10, 0.05) - 1))}]
+    set measured [waves::settle_time $track 0.01 1.0 1e-6]
+    expr {abs($measured - $expected) < 6e-9}
+} -result 1
+
+test settle-from-below {settling from below, 1 - 0.9 exp(-t/tau)} -body {
+    set tau 0.2e-6
+    set track {}
+    for {set k 1} {$k <= 600} {incr k} {
+        set t [expr {$k * 5e-9}]
+        lappend track [list [expr {1e-6 + $t}] [expr {0.01 * (1 - 0.9 * exp(-$t / $tau))}]]
+    }
+    set expected [expr {$tau * log(0.9 / (1 - pow(10, -0.05)))}]
+    set measured [waves::settle_time $track 0.01 1.0 1e-6]
+    expr {abs($measured - $expected) < 6e-9}
+} -result 1
+
+test settle-never {an amplitude that never settles fails} -body {
+    set track {}
+    for {set k 1} {$k <= 10} {incr k} {
+        lappend track [list [expr {$k * 1e-7}] [expr {$k % 2 ? 1.0 : 2.0}]]
+    }
+    waves::settle_time $track 1.0 1.0 0
+} -returnCodes error -match glob -result {*never settles*}
+
+test ringing-larger-first {the larger rebound is found when it comes first} -body {
+    format %.2f [waves::ringing {1.0 0.2 0.45 0.1 0.2 0.0}]
+} -result 25.00
+
+test ringing-larger-last {the larger rebound is found when it comes last} -body {
+    format %.2f [waves::ringing {1.0 0.2 0.3 0.05 0.3 0.0}]
+} -result 25.00
+
+test ringing-monotonic {a distance that only falls has no ringing} -body {
+    format %.2f [waves::ringing {1.0 0.5 0.25 0.1 0.0}]
+} -result 0.00
+
+test ringing-zero-start {a zero starting distance fails} -body {
+    waves::ringing {0.0 0.1 0.0}
+} -returnCodes error -match glob -result {*starting distance*}
+
+cleanupTests
