@@ -55,16 +55,5 @@ proc im3::measure {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "im3: no run folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {im3::measure $folder} message]} {
-        puts stderr "im3: $message"
-        exit 1
-    }
+    waves::main im3 im3::measure $argv
 }

@@ -2,6 +2,8 @@
 # noise current, from the contributions that the deck prints to noise.txt.
 # Usage: tclsh measure/noise.tcl ?folder?   (default: $SIGNOFF_DIR)
 
+source [file join [file dirname [info script]] waves.tcl]
+
 namespace eval noise {}
 
 # Read "name = value" lines into a dict. Names may hold spaces.
@@ -91,16 +93,5 @@ proc noise::measure {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "noise: no run folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {noise::measure $folder} message]} {
-        puts stderr "noise: $message"
-        exit 1
-    }
+    waves::main noise noise::measure $argv
 }

@@ -76,6 +76,21 @@ proc slice::read_record {folder} {
     return $table
 }
 
+# Record, readiness check and uncancelled level, common to both measures.
+# Returns {table times outd uncancelled}.
+proc slice::open_record {folder} {
+    variable tone
+    variable ready_at
+    variable release
+    set table [slice::read_record $folder]
+    set times [dict get $table time]
+    slice::check_ready $times $table
+    set outd [dict get $table outd]
+    set uncancelled [waves::cycle_amplitude $times $outd $tone $ready_at $release]
+    puts [format "uncancelled_mv = %.3f" [expr {1e3 * $uncancelled}]]
+    return [list $table $times $outd $uncancelled]
+}
+
 # Time from start until the one-cycle mean of a weight first covers half of
 # its travel to its value at stop
 proc slice::half_travel {times values start stop} {
@@ -104,23 +119,16 @@ proc slice::half_travel {times values start stop} {
 # in the fast range fails its own rows instead of passing the ringing row.
 proc slice::measure_track {folder} {
     variable tone
-    variable ready_at
     variable release
     variable track_only_end
     variable least_half_travel
     variable least_fall_db
     variable step
 
-    set table [slice::read_record $folder]
-    set times [dict get $table time]
+    lassign [slice::open_record $folder] table times outd uncancelled
     set period [expr {1.0 / $tone}]
-    slice::check_ready $times $table
-
-    set outd [dict get $table outd]
-    set uncancelled [waves::cycle_amplitude $times $outd $tone $ready_at $release]
     set residual [waves::cycle_amplitude $times $outd $tone [expr {$track_only_end - 3 * $period}] $track_only_end]
     set cancel [expr {20.0 * log10($uncancelled / $residual)}]
-    puts [format "uncancelled_mv = %.3f" [expr {1e3 * $uncancelled}]]
     puts [format "cancel_db = %.2f" $cancel]
 
     # A residual still falling at the end has no settling time, and this
@@ -160,16 +168,10 @@ proc slice::measure {folder} {
     variable track_end
     variable step
 
-    set table [slice::read_record $folder]
-    set times [dict get $table time]
+    lassign [slice::open_record $folder] table times outd uncancelled
     set period [expr {1.0 / $tone}]
-    slice::check_ready $times $table
-
-    set outd [dict get $table outd]
-    set uncancelled [waves::cycle_amplitude $times $outd $tone $ready_at $release]
     set residual_fast [waves::cycle_amplitude $times $outd $tone [expr {$fast_end - 3 * $period}] $fast_end]
     set residual_track [waves::cycle_amplitude $times $outd $tone [expr {$track_end - 3 * $period}] $track_end]
-    puts [format "uncancelled_mv = %.3f" [expr {1e3 * $uncancelled}]]
     puts [format "residual_mv = %.4f" [expr {1e3 * $residual_fast}]]
     puts [format "cancel_db = %.2f" [expr {20.0 * log10($uncancelled / $residual_fast)}]]
     puts [format "track_cancel_db = %.2f" [expr {20.0 * log10($uncancelled / $residual_track)}]]
@@ -198,16 +200,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set procedure slice::measure_track
         set argv [lrange $argv 1 end]
     }
-    if {[llength $argv] > 0} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "slice: no run folder given and SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {$procedure $folder} message]} {
-        puts stderr "slice: $message"
-        exit 1
-    }
+    waves::main slice $procedure $argv
 }

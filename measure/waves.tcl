@@ -228,3 +228,22 @@ proc waves::ringing {distances} {
     }
     return [expr {100.0 * $rise / $first}]
 }
+
+# Main program of a post script: runs procedure on the run folder given as
+# the last argument, or on $SIGNOFF_DIR. Any error exits non-zero with the
+# script's name in front of the message.
+proc waves::main {name procedure arguments} {
+    global env
+    if {[llength $arguments] > 0} {
+        set folder [lindex $arguments end]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "$name: no run folder given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {$procedure $folder} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
