@@ -129,3 +129,23 @@ Phases switching 1.2 mV apart (tt)
   The second stage's balance point (vdd - 1.22 V) sat below the first
   inverter's threshold. Doubling the mirror PMOS moved it to vdd - 1.05 V,
   which left 0.3 mV at tt and 0.9 mV at ff_hot.
+
+Benches
+-------
+
+Operating points found only by ngspice's transient fallback (ss_cold)
+  The slice and vga benches started their transients from an operating point
+  that Newton could not find at -40 C, so ngspice fell back to a short
+  transient and the starting state was not defined by the deck. Both benches
+  now ramp the supply from zero with uic, which is the power-up the slice
+  sees, and the noise bench checks that the TIA outputs sit at vocm and the
+  bias core runs before it prints a figure.
+
+A range pin stuck in the fast range was not caught (all corners)
+  The first slice_track post script refused to print ringing when a weight
+  moved at the fast rate, and exited non-zero. The sign-off run counts a run
+  that gives no value as an error, not as a failed row, so the planted fault
+  fast_pin_tied_high was not caught. The half-travel times and the residual's
+  fall are now printed as figures and held by the project's rows
+  track_half_travel and track_fall, and ringing is still left out when either
+  fails.

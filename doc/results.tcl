@@ -1,5 +1,6 @@
-# Writes the README's table of results at typical from the values of the last
-# `signoff run signoff/kilnull.toml` (build/signoff/kilnull/spec/values.csv).
+# Writes the README's table of results at typical, for the locked rows and the
+# project's own, from the values of the last `signoff run signoff/kilnull.toml`
+# (build/signoff/kilnull/spec/values.csv).
 # Usage: tclsh doc/results.tcl ?values.csv?
 
 package require csv
@@ -10,7 +11,7 @@ if {[llength $argv] > 0} {
     set values_path [lindex $argv 0]
 }
 
-# rows of the locked limits: name, figure, bounds, unit, about, stretch
+# [[spec]] rows of a configuration: name, figure, bounds, unit, about, stretch
 proc read_rows {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -54,28 +55,44 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
 }
 foreach line [lrange $lines 1 end] {
     lassign [csv::split $line] row where value unit netlist
-    lappend values($row) [list $where $value $netlist]
+    lappend by_row($row) [list $where $value $netlist]
+}
+
+# rows that share a figure share its runs (a stretch row runs without
+# mismatch where its specification row runs with samples only)
+set rows [concat [read_rows [file join $root signoff kilnull.limits.toml]] [read_rows [file join $root signoff kilnull.toml]]]
+foreach row $rows {
+    set figure [dict get $row figure]
+    if {[info exists by_row([dict get $row name])]} {
+        foreach entry $by_row([dict get $row name]) {
+            if {![info exists seen($figure,$entry)]} {
+                set seen($figure,$entry) 1
+                lappend values($figure) $entry
+            }
+        }
+    }
 }
 
 set table {}
 lappend table "| Row | Limit | Typical | Worst of samples at typical | Bench | Netlist |"
 lappend table "|---|---|---|---|---|---|"
-foreach row [read_rows [file join $root signoff kilnull.limits.toml]] {
-    set name [dict get $row name]
+foreach row $rows {
+    set figure [dict get $row figure]
     set bench [lindex [split [dict get $row figure] .] 0]
     set unit [dict get $row unit]
     set limit [expr {[dict get $row min] ne "" ? "at least [dict get $row min]" : ""}]
     if {[dict get $row max] ne ""} {
         set limit [string trim "$limit at most [dict get $row max]"]
     }
+    set limit [string trim "$limit $unit"]
     if {[dict get $row stretch]} {
         set limit "$limit (stretch)"
     }
     set nominal {}
     set sampled {}
     set netlists {}
-    if {[info exists values($name)]} {
-        foreach entry $values($name) {
+    if {[info exists values($figure)]} {
+        foreach entry $values($figure) {
             lassign $entry where value netlist
             if {![regexp {^tt( |$)} $where]} {
                 continue
@@ -89,15 +106,15 @@ foreach row [read_rows [file join $root signoff kilnull.limits.toml]] {
         }
     }
     if {[llength $nominal] == 0 && [llength $sampled] == 0} {
-        lappend table "| [dict get $row about] | $limit $unit | not measured | | $bench | |"
+        lappend table "| [dict get $row about] | $limit | not measured | | $bench | |"
         continue
     }
     set pick [expr {[dict get $row min] ne "" ? "min" : "max"}]
     set typical [expr {[llength $nominal] ? [tcl::mathfunc::$pick {*}$nominal] : ""}]
     set worst [expr {[llength $sampled] ? [tcl::mathfunc::$pick {*}$sampled] : ""}]
-    set typical [expr {$typical eq "" ? "" : "$typical $unit"}]
-    set worst [expr {$worst eq "" ? "" : "$worst $unit"}]
-    lappend table "| [dict get $row about] | $limit $unit | $typical | $worst | $bench | [join [lsort -unique $netlists] {, }] |"
+    set typical [expr {$typical eq "" ? "" : [format "%.2f %s" $typical $unit]}]
+    set worst [expr {$worst eq "" ? "" : [format "%.2f %s" $worst $unit]}]
+    lappend table "| [dict get $row about] | $limit | $typical | $worst | $bench | [join [lsort -unique $netlists] {, }] |"
 }
 
 # splice between the markers
