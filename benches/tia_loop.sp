@@ -1,9 +1,5 @@
 kilnull tia loop stability
 
-* The bias block's current follows the corner, so the bench current does too.
-* Nothing else in the deck knows the corner, and vdd tells the three apart.
-.param ibscale = {vdd < 3.15 ? 0.6 : (vdd > 3.45 ? 1.6 : 1)}
-
 * injection levels, swapped between the two ac runs
 .param vinj = 1 iinj = 0
 
@@ -13,7 +9,8 @@ vocm vocm 0 1.8
 * TIA with its slice loads, broken at the op amp outputs
 * polarity = -1 probes the differential loop, +1 the common-mode loop.
 .subckt probed vdd vocm polarity=-1 rsrc=2k cext=1f
-ib vdd ibias {10u*ibscale}
+* bias from the slice's own bias block; its unused outputs are tied off at vdd
+xbias vdd 0 vdd vdd ibias vdd vdd vdd vdd biasocm biaswcm kilnull_bias
 xamp vdd 0 inp inn ap an vocm sense ibias kilnull_tia_opamp
 vinjp outp ap dc 0 ac {vinj}
 vinjn outn an dc 0 ac {vinj*polarity}
@@ -48,7 +45,7 @@ xcmopen vdd vocm probed polarity=1 rsrc=1e12 cext=0.5p
 
 * intact cell on an ideal current source, for the closed-loop peaking
 * Its loads are those of the open-source copy, lumped.
-ibintact vdd ibintact {10u*ibscale}
+xbiasintact vdd 0 vdd vdd ibintact vdd vdd vdd vdd intactocm intactwcm kilnull_bias
 xintact vdd 0 inp inn outp outn vocm ibintact kilnull_tia
 iintact inn inp dc 0 ac 1
 cintactp inp 0 0.9p
