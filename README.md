@@ -40,8 +40,8 @@ Every figure below is from the schematic (no block is drawn yet), at the typical
 | model against transistors, fast-range cancellation of the strong tone, without mismatch | at most 2 dB | not measured | | model | |
 | whole slice acquires in the fast range, switches to tracking and holds the cancellation, at typical | at least 25 dB | 78.28 dB |  | slice | schematic |
 | whole slice acquires in the fast range, switches to tracking and holds the cancellation | at least 25 dB | 78.28 dB |  | slice | schematic |
-| TIA differential loop phase margin, loaded as in the slice | at least 45 deg | 61.22 deg |  | tia_loop | schematic |
-| TIA common-mode loop phase margin, loaded as in the slice | at least 45 deg | 58.74 deg |  | tia_loop | schematic |
+| TIA differential loop phase margin, loaded as in the slice | at least 45 deg | 61.97 deg |  | tia_loop | schematic |
+| TIA common-mode loop phase margin, loaded as in the slice | at least 45 deg | 59.80 deg |  | tia_loop | schematic |
 | integrator differential loop phase margin, in both ranges | at least 45 deg | not measured | | integrator_loop | |
 | integrator common-mode loop phase margin, in both ranges | at least 45 deg | not measured | | integrator_loop | |
 | largest rebound of the weight error during fast-range acquisition | at most 10 % | 0.01 % |  | slice | schematic |
@@ -53,11 +53,11 @@ Every figure below is from the schematic (no block is drawn yet), at the typical
 | tracking-range fall of the strong tone's residual by 11 us | at least 20 dB | 58.26 dB |  | slice_track | schematic |
 <!-- end of results -->
 
-Rows that hold at every corner were also met at ss_cold and ff_hot in the same run. The worst figures there were 44.46 dB strong-tone cancellation and 23.31 dB weak-tone cancellation (ff_hot samples), 0.94 us settling (ss_cold sample), 4.60 pA/rtHz noise (ff_hot sample), -64.92 dBc IM3 (ss_cold sample), and 56.23 and 54.88 degrees of TIA differential and common-mode margin (ss_cold with an open source, and ff_hot, both at 85 C). With mismatch the cancellation is set by offsets, near 45 dB. Without mismatch the fast-range cancellation was 73.56 dB at ss_cold and 77.36 dB at ff_hot, in `signoff sim signoff/kilnull.toml slice --corner ss_cold` and `--corner ff_hot` on the same schematic.
+Rows that hold at every corner were also met at ss_cold and ff_hot in the same run. The worst figures there were 44.46 dB strong-tone cancellation and 23.31 dB weak-tone cancellation (ff_hot samples), 0.94 us settling (ss_cold sample), 4.60 pA/rtHz noise (ff_hot sample), -64.92 dBc IM3 (ss_cold sample), and 56.95 and 53.78 degrees of TIA differential and common-mode margin (ff_hot at -40 C, the differential one with an open source). With mismatch the cancellation is set by offsets, near 45 dB. Without mismatch the fast-range cancellation was 73.56 dB at ss_cold and 77.36 dB at ff_hot, in `signoff sim signoff/kilnull.toml slice --corner ss_cold` and `--corner ff_hot` on the same schematic.
 
 ## Simulation time
 
-The slice transient (7.8 us) at typical took 214 s of CPU time, measured with `time ngspice -b run.sp` on the deck that `signoff run` wrote for the slice at tt, on the 8-core machine where the project is developed. A whole `make check` on a clean clone took 1251 s there: the `signoff run` spec check took about 940 s and the planted-fault check about 300 s.
+The slice transient (7.8 us) at typical took 214 s of CPU time, measured with `time ngspice -b run.sp` on the deck that `signoff run` wrote for the slice at tt, on the 8-core machine where the project is developed. A whole `make check` on a clean clone took 1318 s there: the `signoff run` spec check took 1009 s and the planted-fault check 297 s.
 
 ## Running
 
