@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that
-went in. Figures come from block decks at the corner named.
+went in. The figures are from block testbenches run by hand on the schematic,
+at the corner named in each heading. Most of those were scratch decks outside
+the project, so their runs are not kept; the figures of the fixed design are
+in the README, from the sign-off run.
 
 Bias
 ----
