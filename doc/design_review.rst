@@ -112,9 +112,10 @@ in the project now.
        rate and passes its ringing row, and nothing else sees it.
      - serious
      - slice_track prints each weight's half-travel time and the residual's
-       fall, held by the project's rows track_half_travel (over 0.25 us; about
-       0.9 us in tracking and under 0.1 us in the fast range) and track_fall
-       (at least 20 dB). It prints ringing_pct only when both hold.
+       fall, held by the project's rows track_half_travel (over 0.4 us; 0.76
+       to 1.07 us in tracking, 0.20 to 0.22 us for a weight whose pin is stuck
+       in the fast range) and track_fall (at least 20 dB). It prints
+       ringing_pct only when both hold.
      - slice_track bench with those rows, and the planted fault
        fast_pin_tied_high. Exists.
    * - S2

@@ -14,7 +14,7 @@ namespace eval slice {
 
     # tracking range from the release (slice_track)
     variable track_only_end 11.0e-6
-    variable least_half_travel 0.25e-6
+    variable least_half_travel 0.4e-6
     variable least_fall_db 20.0
 }
 
