@@ -49,7 +49,7 @@ Every figure below is from the schematic (no block is drawn yet), at the typical
 | reference start-up after the supply ramp, fast and slow ramps | at most 2 us | not measured | | startup | |
 | fast-range cancellation of the strong tone at typical | at least 35 dB (stretch) | 76.33 dB | 45.02 dB | slice | schematic |
 | two-tone IM3 of each VGA at full-scale weight | at most -50 dBc (stretch) | -69.17 dBc | -68.40 dBc | vga | schematic |
-| tracking-range time for each weight to cover half its travel from the release | at least 0.25 us | 0.83 us |  | slice_track | schematic |
+| tracking-range time for each weight to cover half its travel from the release | at least 0.4 us | 0.83 us |  | slice_track | schematic |
 | tracking-range fall of the strong tone's residual by 11 us | at least 20 dB | 58.26 dB |  | slice_track | schematic |
 <!-- end of results -->
 
@@ -57,7 +57,7 @@ Rows that hold at every corner were also met at ss_cold and ff_hot in the same r
 
 ## Simulation time
 
-The slice transient (7.8 us) at typical took 214 s of CPU time, measured with `time ngspice -b run.sp` on the deck that `signoff run` wrote for the slice at tt, on the 8-core machine where the project is developed. A whole `make check` on a clean clone took 1318 s there: the `signoff run` spec check took 1009 s and the planted-fault check 297 s.
+The slice transient (7.8 us) at typical took 214 s of CPU time, measured with `time ngspice -b run.sp` on the deck that `signoff run` wrote for the slice at tt, on the 8-core machine where the project is developed. A whole `make check` on a clean clone took 1088 s there: the `signoff run` spec check took 843 s and the planted-fault check 232 s. An earlier run of the same checks took 1318 s while other jobs shared the machine.
 
 ## Running
 
