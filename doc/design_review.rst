@@ -112,10 +112,11 @@ in the project now.
        rate and passes its ringing row, and nothing else sees it.
      - serious
      - slice_track prints each weight's half-travel time and the residual's
-       fall, held by the project's rows track_half_travel (over 0.4 us; 0.76
-       to 1.07 us in tracking, 0.20 to 0.22 us for a weight whose pin is stuck
-       in the fast range) and track_fall (at least 20 dB). It prints
-       ringing_pct only when both hold.
+       fall, held by the project's rows track_half_travel (over 0.4 us) and
+       track_fall (at least 20 dB). It prints ringing_pct only when both
+       hold. In signoff run (slice_track, schematic, all three corners) the
+       half-travel time was 0.76 to 1.07 us, and 0.20 to 0.22 us under the
+       planted fault.
      - slice_track bench with those rows, and the planted fault
        fast_pin_tied_high. Exists.
    * - S2
@@ -129,7 +130,9 @@ in the project now.
      - tia_loop bench, printing pm_dm_deg and pm_cm_deg for both source ends
        at -40, 27 and 85 C. Exists.
 
-Checked and held: power (about 12 mW against 24 mW), the tracking ratio over
-corners, the offset floors, the phase budget, the R_F and op-amp noise lines,
-the follower swing, the DC balance at the TIA node, the weight range in every
-quadrant and the clear release.
+The reviewers' hand calculations held for the rest of the plan: power (about
+12 mW against 24 mW), the tracking ratio over corners, the offset floors, the
+phase budget, the R_F and op-amp noise lines, the follower swing, the DC
+balance at the TIA node, the weight range in every quadrant and the clear
+release. These are estimates from reading; the runs named above are what the
+project measures.

@@ -152,3 +152,15 @@ A range pin stuck in the fast range was not caught (all corners)
   fall are now printed as figures and held by the project's rows
   track_half_travel and track_fall, and ringing is still left out when either
   fails.
+
+Half-travel bound too close to a stuck pin (all corners)
+  The first bound on the half-travel time was 0.25 us. Under the planted
+  fault the stuck weight took 0.20 to 0.22 us, because the one-cycle mean
+  lags by half a cycle and the Q loop still runs slowly, so the fault was
+  caught with little margin. The bound moved to 0.4 us, midway between that
+  and the 0.76 us of the fastest tracking corner.
+
+vga record started off the time grid (tt)
+  The vga deck wrote the raw transient points from 2.00028 us, so the IM3
+  window from 2 us fell outside the record and the post script refused it.
+  The deck now linearizes the outputs onto the 1 ns grid before writing them.
