@@ -3,18 +3,59 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test check clean
+# blocks drawn by a Magic script in layout/
+DRAWN := kilnull_correlator kilnull_integrator_ota kilnull_integrator_network
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: sim test layout merged pictures crossed check clean
+.SECONDARY:
 
 # the whole slice at typical
-sim:
+sim: merged
 	$(SIGNOFF) sim signoff/kilnull.toml slice --corner tt
 
 # measurement script tests
 test:
 	tclsh tests/run.tcl
 
+# drawn blocks
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl ip/%.spice
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+# Magic's extraction of each drawn cell, and the same with the fingers of each
+# transistor merged, which the slice benches simulate
+config_of = $(if $(filter kilnull_integrator_%,$1),signoff/kilnull_integrator.toml,signoff/$1.toml)
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds
+	$(SIGNOFF) extract $(call config_of,$*) $* --to build/extracted --out build/extract/$*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge.tcl
+	@mkdir -p build/merged
+	tclsh layout/merge.tcl $< $@
+
+# layout pictures for the documents; the integrator's two cells share one
+pictures: doc/kilnull_correlator.png doc/kilnull_integrator.png
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $*
+
+doc/kilnull_integrator.png: build/layout/kilnull_integrator_ota.gds build/layout/kilnull_integrator_network.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py kilnull_integrator kilnull_integrator_ota kilnull_integrator_network
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed: merged
+	$(SIGNOFF) sim signoff/crossed/kilnull_crossed.toml vga tia_loop integrator_loop correlator integrator startup --out build/crossed
+
 # what CI runs
-check: test
+check: test merged
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

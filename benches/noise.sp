@@ -1,5 +1,7 @@
 kilnull noise at the TIA node, both VGAs at full-scale weight
 
+.include ip/kilnull_integrator.spice
+
 * supply and full-scale weights held by the bench
 vdd vdd 0 {vdd}
 vwip wip 0 2.45
@@ -24,8 +26,8 @@ xbias vdd 0 ib_vga_i ib_vga_q ib_tia ib_cor_i ib_cor_q ib_int_i ib_int_q vocm vw
 xvga_i vdd 0 refip refin wip win rxn rxp ib_vga_i kilnull_vga
 xvga_q vdd 0 refqp refqn wqp wqn rxn rxp ib_vga_q kilnull_vga
 xtia vdd 0 rxp rxn outp outn vocm ib_tia kilnull_tia
-xcor_i vdd 0 refip refin outp outn cip cin ib_cor_i kilnull_correlator
-xcor_q vdd 0 refqp refqn outp outn cqp cqn ib_cor_q kilnull_correlator
+xcor_i vdd 0 refip refin outp outn cip cin vocm ib_cor_i kilnull_correlator
+xcor_q vdd 0 refqp refqn outp outn cqp cqn vocm ib_cor_q kilnull_correlator
 xint_i vdd 0 cip cin dip din vwcm vdd vdd ib_int_i kilnull_integrator
 xint_q vdd 0 cqp cqn dqp dqn vwcm vdd vdd ib_int_q kilnull_integrator
 

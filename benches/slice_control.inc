@@ -4,6 +4,9 @@
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(outp) v(outn) v(xdut.wip) v(xdut.win) v(xdut.wqp) v(xdut.wqn) v(xdut.xbias.ns) v(xdut.vwcm) v(xdut.xcor_i.chop)
+* A relative tolerance of 1e-3 moved no figure of the slice by more than
+* 0.1 dB with mismatch (Simulation settings), and roughly halves the run.
+option reltol=1e-3
 tran 0.5n $stop 0 1n uic
 linearize
 let outd = v(outp) - v(outn)

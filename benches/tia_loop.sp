@@ -4,13 +4,12 @@ kilnull tia loop stability
 .param vinj = 1 iinj = 0
 
 vdd vdd 0 {vdd}
-vocm vocm 0 1.8
 
 * TIA with its slice loads, broken at the op amp outputs
 * polarity = -1 probes the differential loop, +1 the common-mode loop.
-.subckt probed vdd vocm polarity=-1 rsrc=2k cext=1f
-* bias from the slice's own bias block; its unused outputs are tied off at vdd
-xbias vdd 0 vdd vdd ibias vdd vdd vdd vdd biasocm biaswcm kilnull_bias
+.subckt probed vdd polarity=-1 rsrc=2k cext=1f
+* bias and vocm from the slice's own bias block; its unused outputs are tied off at vdd
+xbias vdd 0 vdd vdd ibias vdd vdd vdd vdd vocm biaswcm kilnull_bias
 xamp vdd 0 inp inn ap an vocm sense ibias kilnull_tia_opamp
 vinjp outp ap dc 0 ac {vinj}
 vinjn outn an dc 0 ac {vinj*polarity}
@@ -29,29 +28,43 @@ cvgan inn 0 0.4p
 cextp inp 0 {cext}
 cextn inn 0 {cext}
 
-* follower gates (estimated), wire load (estimated) and external load
-cfolp outp 0 60f
-cfoln outn 0 60f
+* I and Q correlator inputs (estimated): coupling capacitor, bias resistor to
+* vocm and follower gate. The bias resistors couple the output common mode into
+* vocm, so vocm comes from the bias block and not from a source.
+ccouplepi outp gatepi 2p
+ccouplepq outp gatepq 2p
+ccouplene outn gateni 2p
+ccouplenq outn gatenq 2p
+rbiaspi gatepi vocm 200k
+rbiaspq gatepq vocm 200k
+rbiasni gateni vocm 200k
+rbiasnq gatenq vocm 200k
+cgatepi gatepi 0 40f
+cgatepq gatepq 0 40f
+cgateni gateni 0 40f
+cgatenq gatenq 0 40f
+
+* wire load (estimated) and external load
 cwirep outp 0 50f
 cwiren outn 0 50f
 cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 .ends probed
 
-xdm2k vdd vocm probed polarity=-1 rsrc=2k cext=1f
-xdmopen vdd vocm probed polarity=-1 rsrc=1e12 cext=0.5p
-xcm2k vdd vocm probed polarity=1 rsrc=2k cext=1f
-xcmopen vdd vocm probed polarity=1 rsrc=1e12 cext=0.5p
+xdm2k vdd probed polarity=-1 rsrc=2k cext=1f
+xdmopen vdd probed polarity=-1 rsrc=1e12 cext=0.5p
+xcm2k vdd probed polarity=1 rsrc=2k cext=1f
+xcmopen vdd probed polarity=1 rsrc=1e12 cext=0.5p
 
 * intact cell on an ideal current source, for the closed-loop peaking
 * Its loads are those of the open-source copy, lumped.
 xbiasintact vdd 0 vdd vdd ibintact vdd vdd vdd vdd intactocm intactwcm kilnull_bias
-xintact vdd 0 inp inn outp outn vocm ibintact kilnull_tia
+xintact vdd 0 inp inn outp outn intactocm ibintact kilnull_tia
 iintact inn inp dc 0 ac 1
 cintactp inp 0 0.9p
 cintactn inn 0 0.9p
-cintactoutp outp 0 0.41p
-cintactoutn outn 0 0.41p
+cintactoutp outp 0 0.5p
+cintactoutn outn 0 0.5p
 
 .control
 set noaskquit
@@ -61,14 +74,16 @@ set noaskquit
 * copy came up at vocm before trusting its loop gain.
 op
 set settled = 1
-let deviation = abs(v(outp) - 1.8) + abs(v(outn) - 1.8)
+let deviation = abs(v(outp) - v(intactocm)) + abs(v(outn) - v(intactocm))
 if deviation > 0.2
   set settled = 0
+  echo "tia_loop: the intact copy is not at its vocm, no margin printed"
 end
 foreach copy dm2k dmopen cm2k cmopen
-  let deviation = abs(v(x{$copy}.outp) - 1.8) + abs(v(x{$copy}.outn) - 1.8)
+  let deviation = abs(v(x{$copy}.outp) - v(x{$copy}.vocm)) + abs(v(x{$copy}.outn) - v(x{$copy}.vocm))
   if deviation > 0.2
     set settled = 0
+    echo "tia_loop: copy $copy is not at its vocm, no margin printed"
   end
 end
 

@@ -4,8 +4,9 @@ Design review
 The slice plan was reviewed before any circuit work by reviewers who had only
 the specification and the plan. They worked concrete cases by hand at the
 worst corner and reported only faults they could show. A second reading of the
-plan and the specification later added two cases (S1 and S2). Every finding
-below was fixed in the plan, and no limit was eased.
+plan and the specification later added two cases (S1 and S2), and a reading
+of the first cut's netlists and sign-off records added cases 12 to 14. Every
+finding below was fixed, and no limit was eased.
 
 The last column says which run covers each finding and whether that run exists
 in the project now.
@@ -55,7 +56,11 @@ in the project now.
        readiness check of bias current and V_wcm (within 1% of their final
        values) that suppresses every figure when it fails.
      - slice bench, printing ready_vcore_error_pct and ready_vwcm_error_pct.
-       Exists. A run with a weakened start-up device is not made yet.
+       Exists. With the start-up device weakened to 0.5/320 um (the test
+       input tests/cases/weak_startup.patch, applied to a copy), `signoff sim
+       signoff/kilnull.toml slice --corner tt` printed ready_vcore_error_pct
+       of 99.90 to 99.91 and ready_vwcm_error_pct of 93.1 to 93.3 in all four
+       runs, and no other figure. The bias did arrive, at 3.12 to 3.16 us.
    * - 5
      - On a 1 ms ramp the core settles long before the supply, so a start-up
        time measured after the ramp is negative and one measured from its
@@ -64,7 +69,8 @@ in the project now.
      - start_us runs from vdd within 1% of final to the core current within
        2% of final, is 0 when the core settles first, and is not printed for a
        core below half its design current.
-     - startup bench with both ramps. Not built yet (pending).
+     - startup bench with both ramps, and the planted fault
+       startup_gate_wrong_node. Exists.
    * - 6
      - An NMOS pair cannot pull its output below its tail, so mixer switches
        meant to be off conducted and the chopper gain halved at ff_hot.
@@ -87,8 +93,8 @@ in the project now.
      - serious
      - A fixed cap_cmim of C_i from each weight to the common-mode copy, and
        the OTA compensated for tracking at ff_hot.
-     - integrator_loop bench in both ranges. Not built yet (pending). The
-       slice_track bench (ringing_track) exists.
+     - integrator_loop bench in both ranges at -40, 27 and 85 C, and the
+       slice_track bench (ringing_track). Exist.
    * - 9
      - The VGA noise line left out the split tails and the loads.
      - minor
@@ -104,8 +110,9 @@ in the project now.
      - In the fast range both bank halves sit on one common-mode copy, so a
        range change moves the weight by 0.75 of the OTA offset.
      - minor
-     - The step is stated and left to the tracking loop.
-     - slice bench, printing track_cancel_db beside cancel_db. Exists.
+     - The step is stated and left to the tracking loop. Finding 12 showed a
+       step ten times larger, from another cause.
+     - rows range_change_strong and range_change_weak. Exist.
    * - S1
      - A fast pin wired to vdd inside the slice keeps the loop in the fast
        range. The slice bench still passes, slice_track settles at the fast
@@ -129,6 +136,39 @@ in the project now.
        Miller branch hold the margin at both ends.
      - tia_loop bench, printing pm_dm_deg and pm_cm_deg for both source ends
        at -40, 27 and 85 C. Exists.
+   * - 12
+     - Finding 11 was underestimated. In the first cut's sign-off records the
+       range change at 6.0 us stepped the weights by 8 to 17 mV, the strong
+       tone's one-cycle cancellation fell to 21.4 dB (ff_hot sample 2) and the
+       weak tone's to about 1 dB, while the run without mismatch held 78 dB.
+     - serious
+     - The cause was the chopped TIA offset, frozen at the switching instant
+       (Design failures, section Slice). The followers are AC coupled, the idle bank
+       plates sit on the mean of the integrator's own inputs, and the range
+       phases break before they make. Both a cap_cmim and an rppd value still
+       switch. The remaining step is 0.75 of the OTA's offset.
+     - rows range_change_strong and range_change_weak (lowest one-cycle
+       cancellation from the change to the end, at least 25 and 12 dB) at
+       every corner with samples, with weight_step_mv printed beside them.
+       Exist.
+   * - 13
+     - The correlator, TIA and integrator block benches fed no row and scaled
+       ideal bias currents from vdd.
+     - minor
+     - The TIA block bench is gone (tia_loop covers the TIA). The correlator
+       and integrator benches take their bias from kilnull_bias and feed the
+       rows of the drawn blocks' own configurations.
+     - conversion_gain in signoff/kilnull_correlator.toml and the rate rows
+       in signoff/kilnull_integrator.toml. Exist.
+   * - 14
+     - The startup row watched only the reference core, while the TIA had a
+       latched state and the integrators' common-mode loops are self-biased
+       too.
+     - minor
+     - The startup bench powers the bias, the TIA, an integrator and a VGA
+       together and prints tia_cm_error_mv and integrator_cm_error_mv after
+       both ramps. start_us is withheld when either is over 50 mV.
+     - startup bench at every corner with samples. Exists.
 
 The reviewers' hand calculations held for the rest of the plan: power (about
 12 mW against 24 mW), the tracking ratio over corners, the offset floors, the
@@ -136,3 +176,76 @@ phase budget, the R_F and op-amp noise lines, the follower swing, the DC
 balance at the TIA node, the weight range in every quadrant and the clear
 release. These are estimates from reading; the runs named above are what the
 project measures.
+
+Review of the range-change fix
+------------------------------
+
+The fix for case 12 changed the correlator's input and the integrator's
+bank, so a reviewer who had no part in it read the change with the
+specification and the plan before it was built, worked cases through it and
+ran small simulations of its own on a copy. The change it read still had the
+fixed C_i units on the shared idle node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The correlator gained a vocm port, but the noise bench still
+       instantiated it with nine nodes, so every noise run stopped in ngspice
+       and the noise row was not measured.
+     - serious
+     - The noise bench connects vocm from its bias block. The reviewer's rerun
+       read 4.07 to 4.09 pA/rtHz at tt and 4.59 to 4.60 at ff_hot, as before.
+     - noise row at every corner with samples. Exists.
+   * - R2
+     - With the idle node a 50 kOhm tap instead of a diode, the output common
+       mode lost most of its load. Common-mode margin in tracking fell to
+       48.8 degrees at ff_hot (from 56.7), 3.8 degrees above the row.
+     - minor
+     - The fixed C_i units go to vss. integrator_loop then read 55.8 degrees
+       in tracking and 71 in the fast range at ff_hot and 85 C.
+     - integrator_pm_cm in both ranges at -40, 27 and 85 C. Exists.
+   * - R3
+     - The run without mismatch at tt settled in 2.29 us instead of 1.03 us,
+       with a 0.65 mV DC at the TIA output decaying with about 0.6 us. Only a
+       sample above about 66 dB would fail the settle row.
+     - minor
+     - The coupling resistors went from 400 to 200 kOhm (0.4 us, about
+       5 degrees of lead at 5 MHz). At tt without mismatch the slice then
+       settled in 1.50 us on the schematic and in 1.28 us with the drawn
+       blocks.
+     - settle row with samples, and the nominal runs' settle_us. Exist.
+   * - R4
+     - tia_loop held vocm ideal and lumped the follower gates at 60 fF per
+       side, while each correlator now presents about 73 fF through its
+       coupling capacitor and couples the output common mode into vocm.
+     - minor
+     - tia_loop models both correlator inputs per side (2 pF, the bias
+       resistor to vocm, 40 fF of gate) and takes vocm from its bias block.
+       At ff_hot it read 56.4 degrees differential and 58.8 degrees common
+       mode with 400 kOhm bias resistors.
+     - tia_pm_dm and tia_pm_cm at -40, 27 and 85 C. Exist.
+   * - R5
+     - The shared idle node leaves 0.75 of the OTA's offset as a step. Each
+       input's own mean carries its virtual ground's level, offset included.
+     - minor
+     - Per-side taps were built and dropped: the bank couples each weight's
+       travel into its tap, which slowed settling (Design failures, section
+       Slice). The shared tap stays, and the step is printed as
+       weight_step_mv.
+     - range_change_strong and range_change_weak with samples. Exist.
+
+The reviewer's own simulations also showed the phase generator free of
+overlap at tt, ss_cold and ff_hot (both phases low for 120 to 200 ps), a
+0.3 ns glitch on fast swapping cleanly, and no phase above 0.24 V during
+power-up with fast following the supply. By hand, the coupling corner sits at
+163 to 236 kHz (1.9 to 2.7 degrees of lead at 5 MHz), the gate divider and
+the heavier mixer load cost about 5% of loop gain (loop rate near 5.7e6 per
+second against the 4.2e6 floor), and the idle node settles within 0.1 mV of
+the virtual grounds' common mode by the change.

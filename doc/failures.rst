@@ -38,6 +38,16 @@ OTA too slow for the loop (tt)
   96/2 um in weak inversion. The integrator now loses 7 degrees at 1 MHz and
   the rate is within 9% of R_i C_i.
 
+Common-mode margin of 48 degrees in tracking (ff_hot)
+  The first integrator_loop runs gave 48 degrees of common-mode margin in the
+  tracking range at ff_hot. The fixed C_i units went from the outputs to the
+  shared idle node, which for the common mode is a floating 2 pF, and in
+  tracking the bank joins the virtual grounds, whose common mode no node
+  holds. The output common mode was then lightly loaded and its loop crossed
+  near 13 MHz. The fixed units now go to vss, which changes nothing for the
+  differential signal and gives 55.8 degrees in tracking and 71 degrees in
+  the fast range at ff_hot and 85 C.
+
 VGA
 ---
 
@@ -133,6 +143,75 @@ Phases switching 1.2 mV apart (tt)
   inverter's threshold. Doubling the mirror PMOS moved it to vdd - 1.05 V,
   which left 0.3 mV at tt and 0.9 mV at ff_hot.
 
+Slice
+-----
+
+Range change stepped the weights by 8 to 17 mV (every corner, samples)
+  A diagnostic rerun of the slice at tt (sample 1, inner integrator nodes
+  saved) showed why. VGA DC mismatch left -89 mV of differential DC at the
+  TIA output. The DC-coupled correlator chopped it into a 5 MHz square wave of
+  about 70 mV at the integrator input, so in the fast range each weight
+  carried a 35 mV peak-to-peak triangle around its mean. When the bank joins
+  the virtual ground, charge conservation makes the new mean weight equal to
+  the weight at that instant. The I weight was 8.8 mV below its mean at
+  6.0 us and settled 8.7 mV low, and the lowest one-cycle cancellation after
+  the change was 24.4 dB. The step depends on the offset and the ripple's
+  phase, not on the tone, which is why the weak tone stepped as far. The
+  13 mV common-mode step at the virtual grounds (the diode copy sat below
+  their level) was real but did not move the weights. The followers are now
+  AC coupled (2 pF, first with 400 kOhm to vocm), the idle bank plates sit on
+  the mean of the integrator's own inputs, and the range phases break before
+  they make. In the same rerun the step fell to 0.53 mV and the lowest
+  cancellation after the change rose to 44.2 dB.
+
+Slow settling without mismatch after the coupling (tt)
+  With 400 kOhm behind the 2 pF coupling capacitors the run without mismatch
+  settled in 2.29 us. Its record held a 0.65 mV DC at the TIA output that
+  decayed with about 0.6 us, close to the coupling's 0.8 us, and the
+  residual wandered by 0.03 mV until past 6 us. The cause was not proven
+  further. With 200 kOhm the same run settled in 1.50 us.
+
+Per-side idle taps made a slow settling tail (tt)
+  A shared idle node still leaves 0.75 of the OTA's offset as a step, so each
+  bank plate was given its own tap (100 kOhm and 2 pF) from its own input,
+  whose mean includes the offset. The step fell to 0.2 mV, but in the fast
+  range the bank couples each weight's travel into its tap, and that charge
+  flows back into the integrator input with the tap's 0.5 us time constant.
+  The residual then decayed with a 0.6 us tail, settle_us rose to 1.85 us with
+  mismatch, and the run without mismatch never settled within 1 dB. A 25 kOhm
+  and 0.3 pF tap settled faster but fed the chopped input through the bank
+  into the weights (ringing_pct 0.74 to 0.87). Both were dropped for the
+  shared tap, whose bank currents cancel on the one node.
+
+Layout
+------
+
+These were met while drawing the correlator in Magic and running the kit's
+KLayout rules and LVS on it.
+
+Gate bar too close to the contact strips
+  With conn_gates set, the generator's Metal2 gate bar sits 0.15 um from the
+  source and drain strips (M2.b). The gates are joined by hand instead, on a
+  Metal3 bar over the contacts or a Metal2 bar above the guard ring.
+
+Guard ring too close to a gate without its bottom contact
+  Dropping the bottom gate contact brings the guard ring close enough to the
+  gate poly to fail pSD.i and pSD.j inside the thick-oxide marker. Both gate
+  contacts are kept.
+
+Guard-ring vias against the gate contacts
+  The ring's Metal2 from viagb came 0.08 um from the bottom gate contacts
+  (M2.b). The rings are tied by Metal1 tabs to a separate Metal2 rail.
+
+Small Metal2 pads
+  The gate pads of 0.4 and 0.45 um devices and the contact strips of the
+  0.5 um wide driver NMOS are under the 0.144 um^2 Metal2 area (M2.d). They
+  are lengthened away from the diffusion or joined to a bar.
+
+Magic exits 0 on a script error
+  A Tcl error in a batch script still ends Magic with status 0. The layout
+  rule deletes the GDS first and fails when it was not written again.
+
 Benches
 -------
 
@@ -164,3 +243,33 @@ vga record started off the time grid (tt)
   The vga deck wrote the raw transient points from 2.00028 us, so the IM3
   window from 2 us fell outside the record and the post script refused it.
   The deck now linearizes the outputs onto the 1 ns grid before writing them.
+
+startup bench stopped at the clear node (ff_hot, tt)
+  With clear and fast fed through 100 Ohm from the copy's supply, the
+  transient sometimes stopped with "timestep too small" at the integrator's
+  clear node, at the moment a late or dead bias woke up (ff_hot sample 1
+  under the planted start-up fault, tt sample 1 with the weakened start-up
+  device). A shorter stop time passed, and 10 fF on the node did not help.
+  Both pins are now tied straight to the copy's supply, which the slice holds
+  high through power-up anyway, and every run since has completed.
+
+One ramp's missing start-up time went unnoticed
+  The sign-off run fails a row on a run that prints no value under its
+  figure, but not on a run that prints one value fewer than another. The
+  startup bench prints start_us once per ramp, so a ramp that has not started
+  now withholds start_us for both ramps.
+
+tia_loop printed no margin at three crossed corners
+  Once vocm came from the bias block, the bench's operating-point check still
+  compared the TIA outputs with 1.8 V, and at ss_cold_high, ss_bcs_cold_low
+  and ff_wcs_hot_high the outputs sat more than 0.2 V from it, so every copy
+  counted as unsettled. Each copy is now compared with its own vocm, and the
+  bench says which copy failed.
+
+integrator_loop stalled in the operating point (extracted cells)
+  On the extracted integrator Newton's method fails from its first guess, and
+  ngspice's gmin and source stepping fail too, so the operating point came
+  from the transient fallback. That took 1.5 to 13 minutes a run and more
+  than 16 minutes at two crossed corners. Starting from gmin stepping
+  (.options noopiter) converged in about 6 s on the same deck. The
+  integrator block bench uses the same option.

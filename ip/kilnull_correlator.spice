@@ -1,6 +1,6 @@
 * kilnull chopper correlator: limiter, gate drivers, followers and passive mixer
 
-.subckt kilnull_correlator vdd vss refp refn inp inn outp outn ibias
+.subckt kilnull_correlator vdd vss refp refn inp inn outp outn vocm ibias
 
 * bias
 xmbias ibias ibias vss vss sg13_hv_nmos w=10u l=1u ng=2 $ unit mirror reference, 10 uA, near weak inversion for low V_GS
@@ -38,17 +38,21 @@ xmi1bn drv_b lim2b vss vss sg13_hv_nmos w=0.5u l=2u $ as xmi1an
 xmi2bp chopb drv_b vdd vdd sg13_hv_pmos w=3u l=0.4u $ as xmi2ap
 xmi2bn chopb drv_b vss vss sg13_hv_nmos w=1u l=0.45u $ as xmi2an
 
-cchop chop vss 20f $ wire load, estimated
-cchopb chopb vss 20f $ wire load, estimated
+* input coupling
+* The TIA output carries up to 0.1 V of DC offset from VGA mismatch. Chopped by
+* the mixer it would become a 5 MHz square wave at the integrator and a weight
+* ripple of tens of mV, which a range change freezes into a weight step. The
+* coupling capacitors keep that offset out of the mixer.
+xcc1 gp inp cap_cmim w=36.5u l=36.5u $ 2 pF, 40 to 1 over the gate load, bottom plate on the driven side
+xcc2 gn inn cap_cmim w=36.5u l=36.5u $ as xcc1
+xrb1 gp vocm vss rppd w=0.5u l=385u $ 200 kOhm, corner near 400 kHz, 5 deg of lead at 5 MHz
+xrb2 gn vocm vss rppd w=0.5u l=385u $ as xrb1
 
 * followers
-xmfp vdd inp folp vss sg13_hv_nmos w=40u l=1u ng=8 $ V_GS about 1.05 V puts the output near 0.75 V, gain 0.80 with body effect
-xmfn vdd inn foln vss sg13_hv_nmos w=40u l=1u ng=8 $ matches xmfp
+xmfp vdd gp folp vss sg13_hv_nmos w=40u l=1u ng=8 $ V_GS about 1.05 V puts the output near 0.75 V, gain 0.80 with body effect
+xmfn vdd gn foln vss sg13_hv_nmos w=40u l=1u ng=8 $ matches xmfp
 xmsp folp ibias vss vss sg13_hv_nmos w=120u l=1u ng=24 $ 12x, 120 uA, V_DSsat of 0.12 to 0.2 V leaves 0.3 V margin at the 0.5 V low point
 xmsn foln ibias vss vss sg13_hv_nmos w=120u l=1u ng=24 $ matches xmsp
-
-cfolp folp vss 10f $ wire load, estimated
-cfoln foln vss 10f $ wire load, estimated
 
 * mixer quad
 * chop is high while refp > refn and passes the followers straight through.

@@ -1,4 +1,7 @@
 * kilnull slice: one receive path of the sign-data LMS canceller
+
+.include kilnull_integrator.spice
+
 .subckt kilnull_slice vdd vss refip refin refqp refqn rxp rxn outp outn fast clear
 
 xbias vdd vss ib_vga_i ib_vga_q ib_tia ib_cor_i ib_cor_q ib_int_i ib_int_q vocm vwcm kilnull_bias
@@ -11,8 +14,8 @@ xvga_q vdd vss refqp refqn wqp wqn rxn rxp ib_vga_q kilnull_vga
 xtia vdd vss rxp rxn outp outn vocm ib_tia kilnull_tia
 
 * chopper correlators
-xcor_i vdd vss refip refin outp outn cip cin ib_cor_i kilnull_correlator
-xcor_q vdd vss refqp refqn outp outn cqp cqn ib_cor_q kilnull_correlator
+xcor_i vdd vss refip refin outp outn cip cin vocm ib_cor_i kilnull_correlator
+xcor_q vdd vss refqp refqn outp outn cqp cqn vocm ib_cor_q kilnull_correlator
 
 * weight integrators
 xint_i vdd vss cip cin wip win vwcm fast clear ib_int_i kilnull_integrator

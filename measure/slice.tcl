@@ -187,6 +187,17 @@ proc slice::measure {folder} {
     set power [waves::window_mean $times [dict get $table power] [expr {$track_end - 3 * $period}] $track_end]
     puts [format "power_mw = %.3f" [expr {1e3 * $power}]]
 
+    # range change: the lowest one-cycle cancellation from the change to the
+    # end of the record, and the step of the weight vector across it
+    set after_change [waves::sliding_amplitude $times $outd $tone $fast_end $track_end $step]
+    set worst [waves::largest_amplitude $after_change]
+    puts [format "switch_cancel_db = %.2f" [expr {20.0 * log10($uncancelled / $worst)}]]
+    set before_i [waves::window_mean $times [dict get $table wi] [expr {$fast_end - $period}] $fast_end]
+    set before_q [waves::window_mean $times [dict get $table wq] [expr {$fast_end - $period}] $fast_end]
+    set after_i [waves::window_mean $times [dict get $table wi] [expr {$fast_end + $period}] [expr {$fast_end + 2 * $period}]]
+    set after_q [waves::window_mean $times [dict get $table wq] [expr {$fast_end + $period}] [expr {$fast_end + 2 * $period}]]
+    puts [format "weight_step_mv = %.3f" [expr {1e3 * hypot($after_i - $before_i, $after_q - $before_q)}]]
+
     set gate [dict get $table gate]
     set first [waves::index_at $times $ready_at]
     set gates [lrange $gate $first end]

@@ -185,6 +185,24 @@ proc waves::sliding_amplitude {times values f start stop step} {
     return $result
 }
 
+# Largest amplitude of a sliding_amplitude list
+proc waves::largest_amplitude {track} {
+    if {[llength $track] == 0} {
+        error "waves: no amplitudes to compare"
+    }
+    set largest ""
+    foreach pair $track {
+        set amplitude [lindex $pair 1]
+        if {$largest eq "" || $amplitude > $largest} {
+            set largest $amplitude
+        }
+    }
+    if {$largest <= 0} {
+        error "waves: the largest amplitude must be positive"
+    }
+    return $largest
+}
+
 # Time from start after which every one-cycle amplitude stays within
 # tolerance_db of final. Returns 0 when it never leaves that band.
 proc waves::settle_time {track final tolerance_db start} {

@@ -26,7 +26,7 @@ proc distance_at {x} {
 # A slice record: 0.64 V uncancelled, exponential approach with tau to the
 # fast residual (cancel_fast dB) from 3.0 us, then the tracking residual.
 proc make_slice {folder args} {
-    array set option {cancel_fast 40.0 cancel_track 30.0 tau 0.2e-6 core_settles 0.5e-6}
+    array set option {cancel_fast 40.0 cancel_track 30.0 tau 0.2e-6 core_settles 0.5e-6 bumps {} step_i 0.0 step_q 0.0}
     array set option $args
     file mkdir $folder
     set uncancelled 0.64
@@ -41,12 +41,22 @@ proc make_slice {folder args} {
             set amplitude [expr {$fast + ($uncancelled - $fast) * exp(-($t - 3e-6) / $option(tau))}]
         } else {
             set amplitude $tracked
+            foreach bump $option(bumps) {
+                lassign $bump begin end level_db
+                if {$t >= $begin && $t < $end} {
+                    set amplitude [expr {$uncancelled / pow(10, $level_db / 20.0)}]
+                }
+            }
         }
         set outd [expr {$amplitude * sin($omega * $t + 0.4)}]
         set d [distance_at [expr {$t - 3e-6}]]
         set ripple [expr {0.01 * sin(2.0 * $omega * $t)}]
         set wi [expr {0.3 * (1.0 - $d) + $ripple}]
         set wq [expr {-0.4 * (1.0 - $d) - $ripple}]
+        if {$t >= 6.05e-6} {
+            set wi [expr {$wi + $option(step_i)}]
+            set wq [expr {$wq + $option(step_q)}]
+        }
         if {$t < $option(core_settles)} {
             set vcore [expr {0.14 * $t / $option(core_settles)}]
         } else {
@@ -84,6 +94,44 @@ test slice-power-gates {power and mixer gate levels} -body {
     lassign [synth::run_post $script $good] code output
     list [synth::figure $output power_mw] [synth::figure $output gate_low] [synth::figure $output gate_high]
 } -result {12.000 0.000 3.300}
+
+# Windows that straddle the change mix the fast and tracking residuals in
+# phase, so none exceeds the tracking residual.
+test slice-switch-steady {a change that costs nothing reads the tracking cancellation} -body {
+    lassign [synth::run_post $script $good] code output
+    list $code [synth::figure $output switch_cancel_db] [synth::figure $output weight_step_mv]
+} -result {0 30.00 0.000}
+
+# The bump lies between the fast window (5.4 to 6.0 us) and the tracking
+# window (7.2 to 7.8 us), so only the range-change figure sees it.
+test slice-switch-dip {a dip between the windows} -body {
+    set folder [file join $scratch dip]
+    make_slice $folder bumps {{6.3e-6 6.7e-6 20.0}}
+    lassign [synth::run_post $script $folder] code output
+    set cancel [synth::figure $output cancel_db]
+    list $code [expr {abs($cancel - 40.0) <= 0.02}] [synth::figure $output track_cancel_db] [synth::figure $output switch_cancel_db]
+} -result {0 1 30.00 20.00}
+
+test slice-switch-worst-first {of two dips the deeper one counts, deeper first} -body {
+    set folder [file join $scratch dips_first]
+    make_slice $folder bumps {{6.2e-6 6.6e-6 14.0} {6.8e-6 7.1e-6 22.0}}
+    lassign [synth::run_post $script $folder] code output
+    synth::figure $output switch_cancel_db
+} -result 14.00
+
+test slice-switch-worst-last {of two dips the deeper one counts, deeper last} -body {
+    set folder [file join $scratch dips_last]
+    make_slice $folder bumps {{6.2e-6 6.6e-6 22.0} {6.8e-6 7.1e-6 14.0}}
+    lassign [synth::run_post $script $folder] code output
+    synth::figure $output switch_cancel_db
+} -result 14.00
+
+test slice-weight-step {a step of 3 and -4 mV at the change} -body {
+    set folder [file join $scratch step]
+    make_slice $folder step_i 0.003 step_q -0.004
+    lassign [synth::run_post $script $folder] code output
+    synth::figure $output weight_step_mv
+} -result 5.000
 
 # with tau of 0.3 us the final residual still holds 1.4% of decay, which
 # moves the 1 dB point to 0.3 ln(99 / 0.138) = 1.97 us, plus half a cycle

@@ -1,6 +1,6 @@
 # kilnull
 
-kilnull is a baseband self-interference canceller slice for IHP SG13G2 full-duplex receivers. It is one receive path of an analog sign-data LMS canceller, and it nulls transmitter leakage at the receiver's baseband summing node. Two Gilbert-cell VGAs weight the I and Q reference tones and inject their currents into the virtual ground of a fully differential TIA, where the leakage arrives through the receiver's source resistance. The TIA output is the residual. Each weight is held on an OTA-C integrator driven by a chopper correlator: a limiter squares the reference, the square wave drives a passive mixer, and the residual reaches the mixer through a source follower. The residual is therefore multiplied by the sign of its reference, and each integrator moves its weight until the residual has no component in phase with that reference.
+kilnull is a baseband self-interference canceller slice for IHP SG13G2 full-duplex receivers. It is one receive path of an analog sign-data LMS canceller, and it nulls transmitter leakage at the receiver's baseband summing node. Two Gilbert-cell VGAs weight the I and Q reference tones and inject their currents into the virtual ground of a fully differential TIA, where the leakage arrives through the receiver's source resistance. The TIA output is the residual. Each weight is held on an OTA-C integrator driven by a chopper correlator: a limiter squares the reference, the square wave drives a passive mixer, and the residual reaches the mixer through a coupling capacitor and a source follower. The residual is therefore multiplied by the sign of its reference, and each integrator moves its weight until the residual has no component in phase with that reference.
 
 The circuit is hand-written SPICE on sg13_hv devices at 3.3 V, with the kit's rppd, rsil and cap_cmim.
 
@@ -64,15 +64,20 @@ The slice transient (7.8 us) at typical took 214 s of CPU time, measured with `t
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole slice at typical and prints its figures |
-| `make check` | what CI runs: the measurement-script tests, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make check` | what CI runs: the measurement-script tests, the drawn cells and their extraction, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make layout` | draws the correlator and the integrator's two cells in Magic (build/layout/) |
+| `make merged` | extracts the drawn cells with `signoff extract` and merges each transistor's fingers (build/merged/) |
+| `make pictures` | redraws doc/kilnull_correlator.png and doc/kilnull_integrator.png from the layouts |
+| `make crossed` | runs each block's shortest bench at the crossed corners of signoff/crossed/kilnull_crossed.toml, outside CI |
 
 The project needs these tools:
 
 - `signoff`, the sign-off command of this machine. It simulates every bench at every corner and sample and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Magic with the kit's technology files, and KLayout's Python module under `$PYTHON_EXE` (the layout scripts add the EXTBlock layer with it, and the picture script draws with it). signoff runs the kit's KLayout rules and netgen itself.
 - tclsh 8.6 with tcltest and tcllib, and GNU make.
 
-signoff/kilnull.limits.toml is an unchanged copy of the locked limits, and `signoff run` compares it with the lock. signoff/kilnull.toml includes it and lists the cells and benches. What is not met or not built yet is listed in signoff/pending with its reason, and `make check` prints that list.
+signoff/kilnull.limits.toml is an unchanged copy of the locked limits, and `signoff run` compares it with the lock. signoff/kilnull.toml includes it and lists the cells and benches. The drawn cells also have configurations of their own (signoff/kilnull_correlator.toml and signoff/kilnull_integrator.toml, kind analog) with DRC, LVS and one row on each block alone. In signoff/kilnull.toml they are simulated from Magic's extraction with the fingers of each transistor merged by layout/merge.tcl, because with a transistor for every finger the slice transient ran about three times slower. What is not met or not built yet is listed in signoff/pending with its reason, and `make check` prints that list.
 
 ## Ports of kilnull_slice
 
@@ -95,9 +100,11 @@ The source driving rxp and rxn may have any resistance from 2 kOhm per side to o
 | kilnull_bias | ip/kilnull_bias.spice | beta multiplier with rppd and start-up, 10 uA mirror outputs, V_ocm (1.8 V) and V_wcm (2.2 V) from stacked V_GS |
 | kilnull_vga | ip/kilnull_vga.spice | Gilbert cell, degenerated NMOS reference pair with a centre-tapped rppd, NMOS quad, degenerated PMOS loads |
 | kilnull_tia | ip/kilnull_tia.spice | two-stage Miller op amp, rsil feedback of 10 kOhm per side with 0.15 pF, resistive common-mode sensing |
-| kilnull_correlator | ip/kilnull_correlator.spice | two-stage limiter, CMOS gate drivers, NMOS source followers, double-balanced passive NMOS mixer |
-| kilnull_integrator | ip/kilnull_integrator.spice | folded-cascode OTA with CMFB, rppd R_i, cap_cmim C_i with R_z, tracking bank, range and clear switches |
-| kilnull_slice | ip/kilnull_slice.spice | the top level, included by the benches |
+| kilnull_correlator | ip/kilnull_correlator.spice | two-stage limiter, CMOS gate drivers, AC-coupled NMOS source followers biased from V_ocm, double-balanced passive NMOS mixer; drawn in layout/kilnull_correlator.tcl |
+| kilnull_integrator_ota | ip/kilnull_integrator_ota.spice | folded-cascode OTA with CMFB; drawn in layout/kilnull_integrator_ota.tcl |
+| kilnull_integrator_network | ip/kilnull_integrator_network.spice | rppd R_i, cap_cmim C_i with R_z, tracking bank on the inputs' common mode, break-before-make range phases, clear switches; drawn in layout/kilnull_integrator_network.tcl |
+
+The integrator is two cells so that integrator_loop can break the OTA's loops between them. ip/kilnull_integrator.spice joins them as kilnull_integrator, and ip/kilnull_slice.spice is the top level. Neither is a cell of its own; the benches include them.
 
 ## Default bench conditions
 
@@ -114,9 +121,10 @@ The source driving rxp and rxn may have any resistance from 2 kOhm per side to o
 
 | Folder | Contents |
 |---|---|
-| ip/ | one block a file, and the top kilnull_slice |
+| ip/ | one block a file, the integrator's joining file and the top kilnull_slice |
+| layout/ | Magic scripts of the drawn cells, the finger merge of their extracted netlists, and the layout picture script |
 | benches/ | plain ngspice decks, one per sign-off bench |
 | measure/ | Tcl post scripts for waveform arithmetic (DFT, settling, ringing, IM3, noise shares) |
-| tests/ | tests of the measurement scripts (tests/measure), planted-fault patches (tests/faults) |
+| tests/ | tests of the measurement scripts (tests/measure), planted-fault patches (tests/faults), test inputs written for one-off runs (tests/cases) |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | design review, design failures and the results generator |
