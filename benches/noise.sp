@@ -39,6 +39,11 @@ c4 outn 0 60f
 cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 
+* Newton from the initial guess stalls on the extracted cells, and the
+* transient fallback then took over 8 minutes at ss_cold; gmin stepping alone
+* converges to the same point.
+.options noopiter
+
 .control
 * Newton can fail from a zero start at -40 C, and ngspice then finds the
 * operating point by a short transient. Check that the TIA outputs came up at

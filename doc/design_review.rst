@@ -5,7 +5,7 @@ The slice plan was reviewed before any circuit work by reviewers who had only
 the specification and the plan. They worked concrete cases by hand at the
 worst corner and reported only faults they could show. A second reading of the
 plan and the specification later added two cases (S1 and S2), and a reading
-of the first cut's netlists and sign-off records added cases 12 to 14. Every
+of the first cut's netlists and sign-off records added cases 12 to 16. Every
 finding below was fixed, and no limit was eased.
 
 The last column says which run covers each finding and whether that run exists
@@ -169,6 +169,31 @@ in the project now.
        together and prints tia_cm_error_mv and integrator_cm_error_mv after
        both ramps. start_us is withheld when either is over 50 mV.
      - startup bench at every corner with samples. Exists.
+   * - 15
+     - The locked corners pair slow devices with a low supply and cold, and
+       fast devices with a high supply and heat. A block could fail at a
+       crossing that the specification's ranges allow (slow and hot, fast at
+       a low supply, passives against transistors, skewed devices).
+     - minor
+     - Each block's shortest bench runs once at eight crossings from a
+       configuration that CI does not run. Every row held; the lowest margin
+       was the TIA's differential loop with an open source at ss devices,
+       bcs passives, 3.0 V and -40 C (54.7 degrees).
+     - `make crossed`, recorded with its figures in Crossed corners. Exists.
+   * - 16
+     - The correlator's and the integrator's offsets set the residual, and
+       the schematic carried only estimated wire loads for them.
+     - minor
+     - Both are drawn in Magic with common-centroid pairs and matched
+       capacitor and resistor arrays, pass DRC and LVS in their own
+       configurations, and every row of the slice runs on their extracted
+       netlists. Magic writes a transistor for every finger, which made the
+       slice transient three times slower, so the slice simulates the same
+       extraction with each transistor's fingers merged (layout/merge.tcl).
+     - signoff/kilnull_correlator.toml and signoff/kilnull_integrator.toml
+       (DRC, LVS, conversion_gain, the rate rows and the planted fault
+       ota_pair_finger_swapped), and every row of signoff/kilnull.toml.
+       Exist.
 
 The reviewers' hand calculations held for the rest of the plan: power (about
 12 mW against 24 mW), the tracking ratio over corners, the offset floors, the

@@ -73,6 +73,27 @@ foreach row $rows {
     }
 }
 
+# Which cells a bench simulated from their extraction, from the cells file
+# that the run wrote for it at tt
+proc extracted_cells {spec bench} {
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory [file join $spec $bench] -- tt*/cells.spice]] {
+        set handle [open $path r]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^\* kilnull_(\S+), extracted by } $line -> name]} {
+                lappend names $name
+            }
+        }
+        close $handle
+        break
+    }
+    if {[llength $names] == 0} {
+        return schematic
+    }
+    return "extracted: [join [lsort -unique $names] {, }]"
+}
+set spec_folder [file dirname $values_path]
+
 set table {}
 lappend table "| Row | Limit | Typical | Worst of samples at typical | Bench | Netlist |"
 lappend table "|---|---|---|---|---|---|"
@@ -90,14 +111,12 @@ foreach row $rows {
     }
     set nominal {}
     set sampled {}
-    set netlists {}
     if {[info exists values($figure)]} {
         foreach entry $values($figure) {
             lassign $entry where value netlist
             if {![regexp {^tt( |$)} $where]} {
                 continue
             }
-            lappend netlists $netlist
             if {[string match "*sample*" $where]} {
                 lappend sampled $value
             } else {
@@ -114,7 +133,7 @@ foreach row $rows {
     set worst [expr {[llength $sampled] ? [tcl::mathfunc::$pick {*}$sampled] : ""}]
     set typical [expr {$typical eq "" ? "" : [format "%.2f %s" $typical $unit]}]
     set worst [expr {$worst eq "" ? "" : [format "%.2f %s" $worst $unit]}]
-    lappend table "| [dict get $row about] | $limit | $typical | $worst | $bench | [join [lsort -unique $netlists] {, }] |"
+    lappend table "| [dict get $row about] | $limit | $typical | $worst | $bench | [extracted_cells $spec_folder $bench] |"
 }
 
 # splice between the markers
