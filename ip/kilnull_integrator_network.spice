@@ -33,10 +33,11 @@ xm64 trackon trackd vss vss sg13_hv_nmos w=1u l=0.45u $ as xm1
 xm65 trackon trackd vdd vdd sg13_hv_pmos w=2u l=0.4u $ as xm2
 
 * input common mode for the idle tracking bank
-* The idle plates must sit at the virtual grounds' own level, or a range change
-* steps the OTA's input common mode. The virtual grounds draw no DC, so the
-* input pair's mean is that level.
-xr7 inp vcm vss rppd w=0.5u l=192.5u $ 100 kOhm, 200 kOhm across the mixer, 0.7% of its gain
+* The idle plates must sit at the virtual grounds' common-mode level, or a range
+* change steps the OTA's input common mode. The virtual grounds draw no DC, so
+* the mean of the two inputs is that level. One shared node still leaves 0.75
+* of the OTA's offset as a step; a tap for each side slowed the settling.
+xr7 inp vcm vss rppd w=0.5u l=192.5u $ 100 kOhm, 200 kOhm across the mixer, about 2% of its gain
 xr8 inn vcm vss rppd w=0.5u l=192.5u $ as xr7
 xc1 vcm vss cap_cmim w=36u l=36u $ 2 pF, with the bank's 6 pF settles in 0.5 us from clear
 

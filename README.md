@@ -55,7 +55,7 @@ Every figure below is from the typical corner (tt, 3.3 V, 27 C). The correlator 
 | lowest one-cycle cancellation of the weak tone from the range change to the end of the record | at least 12 dB |  | 20.92 dB | slice_weak | extracted: correlator, integrator_network, integrator_ota |
 <!-- end of results -->
 
-Rows that hold at every corner were also met at ss_cold and ff_hot in the same run, on a clean clone by `.ci/run`. The worst figures there were 45.35 dB strong-tone and 25.47 dB weak-tone cancellation and 1.28 us settling (ss_cold samples), -64.92 dBc IM3 (ss_cold sample), 4.60 pA/rtHz noise (ff_hot sample), 56.43 and 64.02 degrees of TIA margin (ff_hot at -40 C), 76.33 and 58.81 degrees of integrator margin (ff_hot at 85 C), and 62.83 dB for the whole slice through the range change (ss_cold). With mismatch the cancellation is set by offsets, 45 to 58 dB. Without mismatch it was 64.94 dB at ss_cold and 66.05 dB at ff_hot; the drawn blocks' small asymmetries hold it near 66 dB, where the schematic gave 76 dB.
+Rows that hold at every corner were also met at ss_cold and ff_hot in the same run, made on a clean clone by `.ci/run`. The worst figures there were 45.35 dB strong-tone and 25.47 dB weak-tone cancellation and 1.28 us settling (ss_cold samples), -64.92 dBc IM3 (ss_cold sample), 4.60 pA/rtHz noise (ff_hot sample), 56.43 and 64.02 degrees of TIA margin (ff_hot at -40 C), 76.33 and 58.81 degrees of integrator margin (ff_hot at 85 C), and 62.83 dB for the whole slice through the range change (ss_cold). With mismatch the cancellation is set by offsets, 45 to 58 dB. Without mismatch it was 64.94 dB at ss_cold and 66.05 dB at ff_hot; the drawn blocks' small asymmetries hold it near 66 dB, where the schematic gave 76 dB.
 
 The range change now moves the weights by 0.13 to 0.98 mV (weight_step_mv), against 8 to 17 mV in the first cut, and the lowest one-cycle cancellation after it was 38.90 dB for the strong tone and 19.30 dB for the weak one (ss_cold sample 1). The change still costs 4.8 to 7.2 dB against the fast range's own cancellation in the mismatch samples, more than the 3 dB aimed at. What is left is 0.75 of the integrator OTA's offset, because both idle bank plates share one node; Design review, section Review of the range-change fix (R5), and Design failures, section Slice, say what was tried.
 
@@ -63,7 +63,7 @@ The range change now moves the weights by 0.13 to 0.98 mV (weight_step_mv), agai
 
 The slice transient (7.8 us) at typical, with the correlator and integrator extracted, took 265 s of CPU time at the slice decks' relative tolerance of 1e-3 and 450 s at 1e-4, measured with `time ngspice -b run.sp` on the decks that signoff wrote, run side by side on the 8-core machine where the project is developed (Simulation settings has the comparison that allows 1e-3). With a transistor for every drawn finger the same run was about three times slower, which is why the slice simulates the merged extraction.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 1852 s there (207 CPU-minutes): the `signoff run` of signoff/kilnull.toml took 1340 s for its rows and 313 s for its two planted faults, and the two drawn blocks' configurations about 1.5 and 2.5 minutes. That is 51 s over the 30 minutes aimed at. Since that run the noise bench starts its operating point from gmin stepping, which took its ss_cold runs from over 8 CPU-minutes to 12 s with the same figures, and the longest benches are listed first.
+A whole `.ci/run` on a clean clone with an empty HOME took 1529 s there, or 160 CPU-minutes (on a 2-core machine that would be roughly 80 minutes, an estimate that was not run). The `signoff run` of signoff/kilnull.toml took 1040 s for its rows and 294 s for its two planted faults, and the two drawn blocks' configurations about 50 s and 145 s. An earlier clean-clone run took 1852 s, before the noise bench started its operating point from gmin stepping (its ss_cold runs went from over 8 CPU-minutes to 12 s with the same figures) and before the longest benches were listed first.
 
 ## Running
 
