@@ -212,6 +212,29 @@ Magic exits 0 on a script error
   A Tcl error in a batch script still ends Magic with status 0. The layout
   rule deletes the GDS first and fails when it was not written again.
 
+Resistor ends off the grid (integrator network)
+  Segment lengths such as 32.055 um put the resistor ends off the 5 nm grid
+  and failed Rppd.d. Segment lengths are now multiples of 10 nm.
+
+Small shapes in the integrator network
+  Lone resistor end pads and zero-length M4 landings were under the minimum
+  areas of M2 and M4, a via2 at the very end of an M2 wire lacked its end
+  enclosure, and two M4 stubs of one net met on one track and left a notch.
+  The pads were enlarged to 0.5 um, the wire was extended and one stub moved.
+
+Correlator picture over its size budget
+  With the stippled capacitor contact arrays and the resistor bank the
+  picture came out at 175 kB. The picture script draws a picture that is over
+  its budget again without stipples (50 kB).
+
+Slice three times slower on the extracted cells (tt)
+  Magic writes a transistor for every drawn finger, so the correlator came
+  out with 166 transistors against 36 in its schematic, and the slice
+  transient at tt ran about three times longer. layout/merge.tcl merges the
+  fingers of each transistor back into one with their widths, junctions and
+  finger counts summed, which keeps every capacitance and the kit's mismatch
+  scaling, and signoff/kilnull.toml simulates that netlist.
+
 Benches
 -------
 
