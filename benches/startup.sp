@@ -20,13 +20,14 @@ vsource sourcep sourcen dc 0
 rsourcep sourcep rxp 2k
 rsourcen sourcen rxn 2k
 
-* TIA loads: the I VGA, the Q VGA (estimated), follower gates (estimated), wire and output
+* TIA loads: the I VGA, the Q VGA (estimated), both correlator inputs through
+* their coupling capacitors (estimated), wire and output
 cvgap rxp 0 0.28p
 cvgan rxn 0 0.28p
 cwirep rxp 0 60f
 cwiren rxn 0 60f
-cfollowerp outp 0 60f
-cfollowern outn 0 60f
+ccorrelatorp outp 0 150f
+ccorrelatorn outn 0 150f
 cwireoutp outp 0 60f
 cwireoutn outn 0 60f
 cloadp outp 0 0.3p

@@ -233,8 +233,10 @@ fixed C_i units on the shared idle node.
        mode lost most of its load. Common-mode margin in tracking fell to
        48.8 degrees at ff_hot (from 56.7), 3.8 degrees above the row.
      - minor
-     - The fixed C_i units go to vss. integrator_loop then read 55.8 degrees
-       in tracking and 71 in the fast range at ff_hot and 85 C.
+     - The fixed C_i units go to vss. integrator_loop on the schematic then
+       read 55.8 degrees in tracking and 71 in the fast range at ff_hot and
+       85 C, and 58.8 degrees at worst with the drawn cells in the sign-off
+       run.
      - integrator_pm_cm in both ranges at -40, 27 and 85 C. Exists.
    * - R3
      - The run without mismatch at tt settled in 2.29 us instead of 1.03 us,

@@ -45,8 +45,8 @@ Common-mode margin of 48 degrees in tracking (ff_hot)
   tracking the bank joins the virtual grounds, whose common mode no node
   holds. The output common mode was then lightly loaded and its loop crossed
   near 13 MHz. The fixed units now go to vss, which changes nothing for the
-  differential signal and gives 55.8 degrees in tracking and 71 degrees in
-  the fast range at ff_hot and 85 C.
+  differential signal and gave 55.8 degrees in tracking and 71 degrees in
+  the fast range at ff_hot and 85 C on the schematic.
 
 VGA
 ---
@@ -296,3 +296,11 @@ integrator_loop stalled in the operating point (extracted cells)
   than 16 minutes at two crossed corners. Starting from gmin stepping
   (.options noopiter) converged in about 6 s on the same deck. The
   integrator block bench uses the same option.
+
+integrator bench read the tracking rate 10 to 40% slow from a power-up
+  To avoid the slow operating point on the extracted cells, the integrator
+  block bench was first run from a supply ramp with uic. The tracking copy
+  then read track_rc_ratio of 14.7 at tt, and 11.3 to 11.8 when it powered up
+  in the fast range, because its virtual grounds' common mode was still
+  settling through 2.5 R_i when the slope was taken. The bench went back to
+  an operating point, found by gmin stepping, and reads 10.7 to 10.8.

@@ -77,7 +77,12 @@ foreach row $rows {
 # that the run wrote for it at tt
 proc extracted_cells {spec bench} {
     set names {}
-    foreach path [lsort [glob -nocomplain -directory [file join $spec $bench] -- tt*/cells.spice]] {
+    set paths [lsort [glob -nocomplain -directory [file join $spec $bench] -- tt*/cells.spice]]
+    if {[llength $paths] == 0} {
+        puts stderr "results: no cells file of bench $bench under $spec"
+        exit 1
+    }
+    foreach path $paths {
         set handle [open $path r]
         foreach line [split [read $handle] \n] {
             if {[regexp {^\* kilnull_(\S+), extracted by } $line -> name]} {

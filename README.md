@@ -132,5 +132,5 @@ The integrator is two cells so that integrator_loop can break the OTA's loops be
 | benches/ | plain ngspice decks, one per sign-off bench |
 | measure/ | Tcl post scripts for waveform arithmetic (DFT, settling, ringing, IM3, noise shares) |
 | tests/ | tests of the measurement scripts (tests/measure), planted-fault patches (tests/faults), test inputs written for one-off runs (tests/cases) |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design failures and the results generator |
+| signoff/ | the configurations (the slice and the two drawn blocks), the copy of the locked limits, the pending list, and signoff/crossed/ for the crossed corners, which CI does not run |
+| doc/ | design review, design failures, crossed corners, simulation settings, the layout pictures and the results generator |
