@@ -63,7 +63,7 @@ The range change now moves the weights by 0.13 to 0.98 mV (weight_step_mv), agai
 
 The slice transient (7.8 us) at typical, with the correlator and integrator extracted, took 265 s of CPU time at the slice decks' relative tolerance of 1e-3 and 450 s at 1e-4, measured with `time ngspice -b run.sp` on the decks that signoff wrote, run side by side on the 8-core machine where the project is developed (Simulation settings has the comparison that allows 1e-3). With a transistor for every drawn finger the same run was about three times slower, which is why the slice simulates the merged extraction.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 1529 s there, or 160 CPU-minutes (on a 2-core machine that would be roughly 80 minutes, an estimate that was not run). The `signoff run` of signoff/kilnull.toml took 1040 s for its rows and 294 s for its two planted faults, and the two drawn blocks' configurations about 50 s and 145 s. An earlier clean-clone run took 1852 s, before the noise bench started its operating point from gmin stepping (its ss_cold runs went from over 8 CPU-minutes to 12 s with the same figures) and before the longest benches were listed first.
+A whole `.ci/run` on a clean clone with an empty HOME took 1529 s there, or 160 CPU-minutes (on a 2-core machine that would be roughly 80 minutes, an estimate that was not run). The `signoff run` of signoff/kilnull.toml took 1040 s for its rows and 294 s for its two planted faults, and the two drawn blocks' configurations about 50 s and 145 s. A later clean-clone run, after the second reading of the change (comments, documents and the startup bench's estimated loads), took 1725 s (174 CPU-minutes) with the same figures in its values table. An earlier one took 1852 s, before the noise bench started its operating point from gmin stepping (its ss_cold runs went from over 8 CPU-minutes to 12 s with the same figures) and before the longest benches were listed first.
 
 ## Running
 
