@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test layout merged pictures crossed check clean
+.PHONY: sim test layout merged pictures crossed sweeps datasheet check clean
 .SECONDARY:
 
 # the whole slice at typical
@@ -54,12 +54,42 @@ doc/kilnull_integrator.png: build/layout/kilnull_integrator_ota.gds build/layout
 crossed: merged
 	$(SIGNOFF) sim signoff/crossed/kilnull_crossed.toml vga tia_loop integrator_loop correlator integrator startup --out build/crossed
 
+# README results, plots and datasheet from the last signoff run of signoff/kilnull.toml
+PLOTS_PYTHON := build/venv-plots/bin/python
+
+datasheet: merged
+	$(SIGNOFF) sim signoff/datasheet/kilnull_datasheet.toml noise_spectrum --corner tt --samples 0 --out build/datasheet
+	tclsh doc/results.tcl
+	@$(PLOTS_PYTHON) -c "import matplotlib" 2>/dev/null || { python3 -m venv build/venv-plots && $(PLOTS_PYTHON) -m pip install matplotlib; }
+	$(PLOTS_PYTHON) doc/plots.py
+	tclsh doc/datasheet.tcl
+
+# the model's long sweeps at every corner, from the last signoff run's
+# parameters, outside CI
+sweeps:
+	tclsh model/sweeps.tcl
+
 # what CI runs
-check: test merged
+# The tests and the configurations run side by side, so the short runs fill
+# the cores that the slice configuration leaves idle.
+check:
+	$(MAKE) -j3 merged
 	@status=0; \
+	mkdir -p build/check; rm -f build/check/*.status; \
+	{ tclsh tests/run.tcl >build/check/tests.log 2>&1; echo $$? >build/check/tests.status; } & \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ $(SIGNOFF) run $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; } & \
+	done; \
+	wait; \
+	echo "== tests"; \
+	cat build/check/tests.log; \
+	test "$$(cat build/check/tests.status 2>/dev/null)" = 0 || status=1; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -37,7 +37,8 @@ vcsense cbot 0 0
 
 * Newton from the initial guess stalls on the extracted cells, and the
 * transient fallback then takes minutes; gmin stepping alone converges.
-.options noopiter
+* KLU gives the same figures in a third of the default solver's time.
+.options noopiter klu
 
 .control
 save v(wfp) v(wfn) v(wtp) v(wtn) i(vrsense) i(vcsense)

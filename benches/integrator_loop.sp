@@ -51,7 +51,8 @@ xcmtrack vdd probed polarity=1 range=0
 
 * Newton from the initial guess stalls on the extracted cells, and the
 * transient fallback then takes minutes; gmin stepping alone converges.
-.options noopiter
+* KLU gives the same figures about a third faster than the default solver.
+.options noopiter klu
 
 .control
 set noaskquit

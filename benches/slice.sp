@@ -1,11 +1,11 @@
 kilnull slice fast-range acquisition and tracking of the strong tone
 
 .include ip/kilnull_slice.spice
-.param leak_ua=32 release=3u fast_on=1 fast_end=6u
+.param leak_ua=32 release=3u fast_on=1 fast_end=5.4u
 .include benches/slice_bench.inc
 
 .control
-set stop = 7.8u
+set stop = 7.2u
 .endc
 .include benches/slice_control.inc
 .end

@@ -1,11 +1,11 @@
 kilnull slice tracking-range acquisition of the strong tone
 
 .include ip/kilnull_slice.spice
-.param leak_ua=32 release=3u fast_on=0 fast_end=6u
+.param leak_ua=32 release=1.8u fast_on=0 fast_end=6u
 .include benches/slice_bench.inc
 
 .control
-set stop = 11u
+set stop = 6.8u
 .endc
 .include benches/slice_control.inc
 .end

@@ -1,11 +1,11 @@
 kilnull slice fast-range acquisition of a tone 20 dB weaker
 
 .include ip/kilnull_slice.spice
-.param leak_ua=3.2 release=3u fast_on=1 fast_end=6u
+.param leak_ua=3.2 release=1.8u fast_on=1 fast_end=4.2u
 .include benches/slice_bench.inc
 
 .control
-set stop = 7.8u
+set stop = 6.0u
 .endc
 .include benches/slice_control.inc
 .end

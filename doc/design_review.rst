@@ -47,7 +47,13 @@ in the project now.
      - serious
      - The model carries VGA third-harmonic current, the TIA at 15 MHz and a
        true square wave.
-     - model bench, model_agreement row. Not built yet (pending).
+     - model bench, model_agreement row, with model_cancel_no_hd3_db printed
+       beside model_cancel_db. Exists. The extracted VGA's third harmonic is
+       -65 to -75 dBc, far below the plan's -42 dBc, and removing it moved the
+       model's cancellation by -0.4, +2.1 and -1.1 dB at tt, ss_cold and
+       ff_hot, where the floor near 65 dB is set by the correlators' offset
+       of about 0.1 mV (model bench in `make check`, extracted correlator and
+       integrator).
    * - 4
      - The uncancelled level was taken while the bias could still be starting,
        so a slow start-up corrupted cancel_db and settle_us.
@@ -61,6 +67,10 @@ in the project now.
        signoff/kilnull.toml slice --corner tt` printed ready_vcore_error_pct
        of 99.90 to 99.91 and ready_vwcm_error_pct of 93.1 to 93.3 in all four
        runs, and no other figure. The bias did arrive, at 3.12 to 3.16 us.
+       That case was run with the readiness check at 2.4 us; slice_weak and
+       slice_track now check at 1.2 us and release at 1.8 us, and were not run
+       again with the weakened device (Simulation settings, section Record
+       lengths).
    * - 5
      - On a 1 ms ramp the core settles long before the supply, so a start-up
        time measured after the ramp is negative and one measured from its
@@ -104,7 +114,12 @@ in the project now.
      - A whole sign-off run came to about 205 CPU-minutes.
      - minor
      - slice_track ends at 11 us, and both weight signs of the vga bench run
-       in one deck.
+       in one deck. With the model bench and its planted fault added, the
+       fast range of slice and slice_weak was cut to 2.4 us, slice_weak and
+       slice_track release at 1.8 us and slice_track ends at 6.8 us, the
+       integrator decks that start from an operating point use KLU, and
+       `make check` runs the three configurations and the tests side by side
+       (Simulation settings, section Record lengths).
      - the timed CI run recorded in the README. Exists.
    * - 11
      - In the fast range both bank halves sit on one common-mode copy, so a

@@ -304,3 +304,51 @@ integrator bench read the tracking rate 10 to 40% slow from a power-up
   in the fast range, because its virtual grounds' common mode was still
   settling through 2.5 R_i when the slope was taken. The bench went back to
   an operating point, found by gmin stepping, and reads 10.7 to 10.8.
+
+Release at 1.8 us lengthened fast-range settling (tt, ss_cold)
+  To shorten the slice runs, clear was released at 1.8 us instead of 3.0 us,
+  with the readiness check at 1.2 us, because the bias core and V_wcm are
+  within 1% of their final values by 0.5 us at tt and ss_cold. The check
+  passed, but the residual then approached its floor with a slow tail: 1.4
+  us after the release it was 0.44 mV at ss_cold against 0.34 mV with the
+  release at 3.0 us, and settle_us without mismatch rose from 1.28 to 1.56 us
+  at tt and from 1.38 to 1.81 us at ss_cold, against a 2 us limit (slice
+  bench by `signoff sim` with the release at 3.0 us, and the model bench's own
+  slice run with it at 1.8 us, both on the merged extraction). Something
+  slower than the bias core, most likely the followers' coupling and the
+  integrators' common-mode tap, is still settling at 1.8 us. The release stays
+  at 3.0 us.
+
+Model characterisation
+----------------------
+
+These were met while writing the model bench's decks in model/, run by hand
+at tt on the merged extraction.
+
+One deck for the whole opened slice ran ten minutes a microsecond (tt)
+  The first characterisation deck held both weights from the bench and ran
+  the VGAs, TIA, correlators and integrators together. After its operating
+  point (gmin stepping), ngspice's default solver took about 16 ms a matrix
+  factor against 1.2 ms in the slice transient, which starts from a supply
+  ramp, so 0.3 us took 49 s. The deck was split into a VGA and TIA deck, a
+  correlator deck that ramps the supply as the slice does, and two integrator
+  decks, and the decks that start from an operating point use KLU, which ran
+  the same 0.3 us in 12 s.
+
+Tracking rate misread by a fifth from a supply ramp (tt)
+  Started from a supply ramp with clear released at 1 us, the integrator rate
+  deck read -6.08e5 per volt-second in tracking where the deck started from
+  its operating point read -5.02e5, because the idle bank's charge was still
+  moving at the release. The rate deck starts from its operating point.
+
+Correlator offset read while still settling (tt)
+  A window of no tone from 1.0 to 1.6 us after the supply ramp read the Q
+  correlator's offset as 93 uV, where later windows from 1.6 us on read 98
+  to 107 uV. The window now starts at 1.4 us.
+
+Model run at twice the reference amplitude (every corner)
+  The first model bench passed the model 0.8 Vppd where the slice has 0.4
+  Vppd, from four times the peak amplitude instead of two. The loop ran
+  twice as fast, the VGA's third harmonic grew eightfold, and the model
+  printed 60.6 dB against 66.1 dB on transistors at tt and a tracking ratio of
+  4.2. With 0.4 Vppd the model gave 65.3 dB and 9.3.

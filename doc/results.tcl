@@ -11,36 +11,7 @@ if {[llength $argv] > 0} {
     set values_path [lindex $argv 0]
 }
 
-# [[spec]] rows of a configuration: name, figure, bounds, unit, about, stretch
-proc read_rows {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set rows {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
-        lappend starts [lindex $block 0]
-    }
-    lappend starts [string length $text]
-    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
-        set body [string range $text $start [expr {$stop - 1}]]
-        set row [dict create min "" max "" unit "" stretch false]
-        foreach key {name figure about unit} {
-            if {[regexp "\n$key = \"(\[^\"\]*)\"" $body -> value]} {
-                dict set row $key $value
-            }
-        }
-        foreach key {min max} {
-            if {[regexp "\n$key = (\[-0-9.eE+\]+)" $body -> value]} {
-                dict set row $key $value
-            }
-        }
-        if {[regexp {\nstretch = true} $body]} {
-            dict set row stretch true
-        }
-        lappend rows $row
-    }
-    return $rows
-}
+source [file join $root doc rows.tcl]
 
 if {![file readable $values_path]} {
     puts stderr "results: cannot read $values_path; run signoff first"

@@ -1,6 +1,6 @@
 # Post script of the slice benches: cancellation, settling, ringing and power
 # from the table that the deck writes (slice.dat in the run folder).
-# Usage: tclsh measure/slice.tcl ?-track? ?folder?   (default: $SIGNOFF_DIR)
+# Usage: tclsh measure/slice.tcl ?-track? ?-release US? ?folder?   (default: $SIGNOFF_DIR)
 
 source [file join [file dirname [info script]] waves.tcl]
 
@@ -8,14 +8,38 @@ namespace eval slice {
     variable tone 5e6
     variable ready_at 2.4e-6
     variable release 3.0e-6
-    variable fast_end 6.0e-6
-    variable track_end 7.8e-6
+    variable fast_end 5.4e-6
+    variable track_end 7.2e-6
+
+    # window before the release, fast range and tracking after it
+    variable ready_lead 0.6e-6
+    variable fast_time 2.4e-6
+    variable track_time 1.8e-6
     variable step 10e-9
 
     # tracking range from the release (slice_track)
-    variable track_only_end 11.0e-6
+    variable track_only_time 5.0e-6
     variable least_half_travel 0.4e-6
     variable least_fall_db 20.0
+
+    # printed in front of every figure name (the model bench's own slice run)
+    variable prefix ""
+}
+
+# Moves the release, and the windows with it
+proc slice::set_release {release} {
+    variable ready_lead
+    variable fast_time
+    variable track_time
+    set slice::release $release
+    set slice::ready_at [expr {$release - $ready_lead}]
+    set slice::fast_end [expr {$release + $fast_time}]
+    set slice::track_end [expr {$slice::fast_end + $track_time}]
+}
+
+proc slice::report {name format value} {
+    variable prefix
+    puts [format "%s%s = $format" $prefix $name $value]
 }
 
 # One-cycle means of a column, on windows ending at start + step ... stop
@@ -48,15 +72,14 @@ proc slice::weight_ringing {times wi wq start stop} {
 }
 
 # Bias current and weight common mode within 1% of their end values
-proc slice::check_ready {times table} {
-    variable ready_at
+proc slice::check_ready {times table ready_at} {
     set ready 1
     foreach name {vcore vwcm} {
         set values [dict get $table $name]
         set early [waves::value_at $times $values $ready_at]
         set final [lindex $values end]
         set error [expr {abs($early - $final) / abs($final)}]
-        puts [format "ready_%s_error_pct = %.3f" $name [expr {100.0 * $error}]]
+        slice::report ready_${name}_error_pct %.3f [expr {100.0 * $error}]
         if {$error > 0.01} {
             set ready 0
         }
@@ -84,10 +107,10 @@ proc slice::open_record {folder} {
     variable release
     set table [slice::read_record $folder]
     set times [dict get $table time]
-    slice::check_ready $times $table
+    slice::check_ready $times $table $ready_at
     set outd [dict get $table outd]
     set uncancelled [waves::cycle_amplitude $times $outd $tone $ready_at $release]
-    puts [format "uncancelled_mv = %.3f" [expr {1e3 * $uncancelled}]]
+    slice::report uncancelled_mv %.3f [expr {1e3 * $uncancelled}]
     return [list $table $times $outd $uncancelled]
 }
 
@@ -120,11 +143,12 @@ proc slice::half_travel {times values start stop} {
 proc slice::measure_track {folder} {
     variable tone
     variable release
-    variable track_only_end
+    variable track_only_time
     variable least_half_travel
     variable least_fall_db
     variable step
 
+    set track_only_end [expr {$release + $track_only_time}]
     lassign [slice::open_record $folder] table times outd uncancelled
     set period [expr {1.0 / $tone}]
     set residual [waves::cycle_amplitude $times $outd $tone [expr {$track_only_end - 3 * $period}] $track_only_end]
@@ -158,6 +182,35 @@ proc slice::measure_track {folder} {
     }
     set ringing [slice::weight_ringing $times [dict get $table wi] [dict get $table wq] $release $track_only_end]
     puts [format "ringing_pct = %.2f" $ringing]
+}
+
+# Fast range alone, as the model bench runs it: returns cancel_db and settle_us
+proc slice::measure_fast {folder} {
+    variable tone
+    variable release
+    variable fast_end
+    variable step
+
+    lassign [slice::open_record $folder] table times outd uncancelled
+    set period [expr {1.0 / $tone}]
+    set residual [waves::cycle_amplitude $times $outd $tone [expr {$fast_end - 3 * $period}] $fast_end]
+    set figures [dict create cancel_db [expr {20.0 * log10($uncancelled / $residual)}]]
+    slice::report residual_mv %.4f [expr {1e3 * $residual}]
+    slice::report cancel_db %.2f [dict get $figures cancel_db]
+
+    # Only the cancellation is compared, so a fast range that has not settled
+    # by its end leaves settle_us out with a note.
+    set track [waves::sliding_amplitude $times $outd $tone $release $fast_end $step]
+    if {[catch {waves::settle_time $track $residual 1.0 $release} settle]} {
+        if {![string match *never\ settles* $settle]} {
+            error $settle
+        }
+        puts "slice: the residual does not settle by [expr {$fast_end * 1e6}] us, so settle_us is not printed"
+    } else {
+        dict set figures settle_us [expr {1e6 * $settle}]
+        slice::report settle_us %.3f [dict get $figures settle_us]
+    }
+    return $figures
 }
 
 proc slice::measure {folder} {
@@ -210,6 +263,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[lindex $argv 0] eq "-track"} {
         set procedure slice::measure_track
         set argv [lrange $argv 1 end]
+    }
+    if {[lindex $argv 0] eq "-release"} {
+        set value [lindex $argv 1]
+        if {![string is double -strict $value] || $value <= 0} {
+            puts stderr "slice: -release takes a time in us, not '$value'"
+            exit 2
+        }
+        slice::set_release [expr {1e-6 * $value}]
+        set argv [lrange $argv 2 end]
     }
     waves::main slice $procedure $argv
 }

@@ -9,7 +9,7 @@ set scratch [makeDirectory slice_scratch]
 # Distance of the weight vector from its final value, piecewise linear with
 # plateaus, so its one-cycle mean rises by exactly 0.15 after falling to 0.2.
 proc distance_at {x} {
-    set points {{0 1.0} {1.0e-6 0.2} {1.3e-6 0.2} {1.5e-6 0.35} {1.8e-6 0.35} {2.5e-6 0.0} {10e-6 0.0}}
+    set points {{0 1.0} {1.0e-6 0.2} {1.3e-6 0.2} {1.5e-6 0.35} {1.8e-6 0.35} {2.2e-6 0.0} {10e-6 0.0}}
     if {$x <= 0} {
         return 1.0
     }
@@ -24,9 +24,10 @@ proc distance_at {x} {
 }
 
 # A slice record: 0.64 V uncancelled, exponential approach with tau to the
-# fast residual (cancel_fast dB) from 3.0 us, then the tracking residual.
+# fast residual (cancel_fast dB) from the release (3.0 us), then the tracking
+# residual from 2.4 us after it.
 proc make_slice {folder args} {
-    array set option {cancel_fast 40.0 cancel_track 30.0 tau 0.2e-6 core_settles 0.5e-6 bumps {} step_i 0.0 step_q 0.0}
+    array set option {cancel_fast 40.0 cancel_track 30.0 tau 0.2e-6 core_settles 0.5e-6 bumps {} step_i 0.0 step_q 0.0 release 3e-6}
     array set option $args
     file mkdir $folder
     set uncancelled 0.64
@@ -34,11 +35,12 @@ proc make_slice {folder args} {
     set tracked [expr {$uncancelled / pow(10, $option(cancel_track) / 20.0)}]
     set omega [expr {2.0 * acos(-1) * 5e6}]
     set rows {}
-    foreach t [synth::times 0 7.8e-6 1e-9] {
-        if {$t < 3e-6} {
+    set release $option(release)
+    foreach t [synth::times 0 [expr {$release + 4.2e-6}] 1e-9] {
+        if {$t < $release} {
             set amplitude $uncancelled
-        } elseif {$t < 6e-6} {
-            set amplitude [expr {$fast + ($uncancelled - $fast) * exp(-($t - 3e-6) / $option(tau))}]
+        } elseif {$t < $release + 2.4e-6} {
+            set amplitude [expr {$fast + ($uncancelled - $fast) * exp(-($t - $release) / $option(tau))}]
         } else {
             set amplitude $tracked
             foreach bump $option(bumps) {
@@ -49,11 +51,11 @@ proc make_slice {folder args} {
             }
         }
         set outd [expr {$amplitude * sin($omega * $t + 0.4)}]
-        set d [distance_at [expr {$t - 3e-6}]]
+        set d [distance_at [expr {$t - $release}]]
         set ripple [expr {0.01 * sin(2.0 * $omega * $t)}]
         set wi [expr {0.3 * (1.0 - $d) + $ripple}]
         set wq [expr {-0.4 * (1.0 - $d) - $ripple}]
-        if {$t >= 6.05e-6} {
+        if {$t >= $release + 2.45e-6} {
             set wi [expr {$wi + $option(step_i)}]
             set wq [expr {$wq + $option(step_q)}]
         }
@@ -72,11 +74,13 @@ proc make_slice {folder args} {
 set good [file join $scratch good]
 make_slice $good
 
+# The fast window ends 2.4 us after the release, where the decay with tau of
+# 0.2 us still adds 0.025 mV to the 6.4 mV residual: 39.97 dB.
 test slice-cancel {cancellation figures of a known record} -body {
     lassign [synth::run_post $script $good] code output
     set cancel [synth::figure $output cancel_db]
     set tracked [synth::figure $output track_cancel_db]
-    list $code [expr {abs($cancel - 40.0) <= 0.02}] [expr {abs($tracked - 30.0) <= 0.02}]
+    list $code [expr {abs($cancel - 39.97) <= 0.02}] [expr {abs($tracked - 30.0) <= 0.02}]
 } -result {0 1 1}
 
 test slice-settle {settling of a known exponential, 1.34 us plus half a cycle} -body {
@@ -90,6 +94,31 @@ test slice-ringing {ringing of a known weight path} -body {
     synth::figure $output ringing_pct
 } -result 15.00
 
+test slice-fast {the model bench's fast-range measure names its figures as the slice's} -body {
+    namespace eval :: [list source $script]
+    set slice::prefix slice_
+    set figures [slice::measure_fast $good]
+    set slice::prefix ""
+    list [expr {abs([dict get $figures cancel_db] - 39.97) <= 0.02}] [expr {abs([dict get $figures settle_us] - 1.44) <= 0.02}]
+} -match regexp -output {slice_uncancelled_mv = 640\.0.*slice_settle_us = } -result {1 1}
+
+test slice-early-release {a record released at 1.8 us, read with -release 1.8} -body {
+    set folder [file join $scratch early]
+    make_slice $folder release 1.8e-6
+    lassign [synth::run_post $script -release 1.8 $folder] code output
+    list $code [expr {abs([synth::figure $output cancel_db] - 39.97) <= 0.02}] [synth::figure $output track_cancel_db] [expr {abs([synth::figure $output settle_us] - 1.44) <= 0.02}]
+} -result {0 1 30.00 1}
+
+test slice-early-release-default {the same record read with the default windows fails, as it ends at 6.0 us} -body {
+    lassign [synth::run_post $script [file join $scratch early]] code output
+    list $code [synth::figure $output cancel_db]
+} -result {1 {}}
+
+test slice-release-garbled {a release that is not a time fails} -body {
+    lassign [synth::run_post $script -release soon $good] code output
+    list $code [string match *-release* $output]
+} -result {2 1}
+
 test slice-power-gates {power and mixer gate levels} -body {
     lassign [synth::run_post $script $good] code output
     list [synth::figure $output power_mw] [synth::figure $output gate_low] [synth::figure $output gate_high]
@@ -102,26 +131,26 @@ test slice-switch-steady {a change that costs nothing reads the tracking cancell
     list $code [synth::figure $output switch_cancel_db] [synth::figure $output weight_step_mv]
 } -result {0 30.00 0.000}
 
-# The bump lies between the fast window (5.4 to 6.0 us) and the tracking
-# window (7.2 to 7.8 us), so only the range-change figure sees it.
+# The bump lies between the fast window (4.8 to 5.4 us) and the tracking
+# window (6.6 to 7.2 us), so only the range-change figure sees it.
 test slice-switch-dip {a dip between the windows} -body {
     set folder [file join $scratch dip]
-    make_slice $folder bumps {{6.3e-6 6.7e-6 20.0}}
+    make_slice $folder bumps {{5.7e-6 6.1e-6 20.0}}
     lassign [synth::run_post $script $folder] code output
     set cancel [synth::figure $output cancel_db]
-    list $code [expr {abs($cancel - 40.0) <= 0.02}] [synth::figure $output track_cancel_db] [synth::figure $output switch_cancel_db]
+    list $code [expr {abs($cancel - 39.97) <= 0.02}] [synth::figure $output track_cancel_db] [synth::figure $output switch_cancel_db]
 } -result {0 1 30.00 20.00}
 
 test slice-switch-worst-first {of two dips the deeper one counts, deeper first} -body {
     set folder [file join $scratch dips_first]
-    make_slice $folder bumps {{6.2e-6 6.6e-6 14.0} {6.8e-6 7.1e-6 22.0}}
+    make_slice $folder bumps {{5.6e-6 6.0e-6 14.0} {6.2e-6 6.5e-6 22.0}}
     lassign [synth::run_post $script $folder] code output
     synth::figure $output switch_cancel_db
 } -result 14.00
 
 test slice-switch-worst-last {of two dips the deeper one counts, deeper last} -body {
     set folder [file join $scratch dips_last]
-    make_slice $folder bumps {{6.2e-6 6.6e-6 22.0} {6.8e-6 7.1e-6 14.0}}
+    make_slice $folder bumps {{5.6e-6 6.0e-6 22.0} {6.2e-6 6.5e-6 14.0}}
     lassign [synth::run_post $script $folder] code output
     synth::figure $output switch_cancel_db
 } -result 14.00
@@ -133,14 +162,15 @@ test slice-weight-step {a step of 3 and -4 mV at the change} -body {
     synth::figure $output weight_step_mv
 } -result 5.000
 
-# with tau of 0.3 us the final residual still holds 1.4% of decay, which
-# moves the 1 dB point to 0.3 ln(99 / 0.138) = 1.97 us, plus half a cycle
+# with tau of 0.3 us the final window (1.8 to 2.4 us after the release) still
+# averages 0.68 mV of decay, so the final residual is 7.08 mV and the 1 dB
+# point moves to 0.3 ln(633.6 / 1.543) = 1.81 us, plus half a cycle
 test slice-slow-settle {a slower loop settles later} -body {
     set folder [file join $scratch slow]
     make_slice $folder tau 0.3e-6
     lassign [synth::run_post $script $folder] code output
     set settle [synth::figure $output settle_us]
-    expr {abs($settle - 2.07) <= 0.03}
+    expr {abs($settle - 1.91) <= 0.03}
 } -result 1
 
 test slice-not-ready {a core that settles late prints no figure} -body {
@@ -187,8 +217,8 @@ proc make_track {folder args} {
     set final [expr {$uncancelled / pow(10, $option(cancel) / 20.0)}]
     set omega [expr {2.0 * acos(-1) * 5e6}]
     set rows {}
-    foreach t [synth::times 0 11e-6 1e-9] {
-        set x [expr {$t - 3e-6}]
+    foreach t [synth::times 0 6.8e-6 1e-9] {
+        set x [expr {$t - 1.8e-6}]
         if {$x < 0} {
             set amplitude $uncancelled
             set wi 0.0
@@ -208,7 +238,7 @@ proc make_track {folder args} {
 test track-slow {a loop in the tracking range prints its ringing} -body {
     set folder [file join $scratch track]
     make_track $folder
-    lassign [synth::run_post $script -track $folder] code output
+    lassign [synth::run_post $script -track -release 1.8 $folder] code output
     lassign [synth::figure $output half_travel_us] half_i half_q
     list $code [expr {abs($half_i - (log(2.0) + 0.1)) <= 0.02}] [expr {abs($half_q - (1.2 * log(2.0) + 0.1)) <= 0.02}] [synth::figure $output ringing_pct]
 } -result {0 1 1 0.00}
@@ -216,28 +246,28 @@ test track-slow {a loop in the tracking range prints its ringing} -body {
 test track-fast-i {a fast I weight means the range pin did not select tracking} -body {
     set folder [file join $scratch fast_i]
     make_track $folder tau_i 0.1e-6
-    lassign [synth::run_post $script -track $folder] code output
+    lassign [synth::run_post $script -track -release 1.8 $folder] code output
     list $code [llength [synth::figure $output half_travel_us]] [synth::figure $output ringing_pct] [string match *not\ in\ the\ tracking\ range* $output]
 } -result {0 2 {} 1}
 
 test track-fast-q {the same with the Q weight fast} -body {
     set folder [file join $scratch fast_q]
     make_track $folder tau_q 0.1e-6
-    lassign [synth::run_post $script -track $folder] code output
+    lassign [synth::run_post $script -track -release 1.8 $folder] code output
     list $code [llength [synth::figure $output half_travel_us]] [synth::figure $output ringing_pct] [string match *not\ in\ the\ tracking\ range* $output]
 } -result {0 2 {} 1}
 
 test track-still-falling {a residual still falling at the end has no settling time but keeps its ringing} -body {
     set folder [file join $scratch still_falling]
     make_track $folder cancel 80.0
-    lassign [synth::run_post $script -track $folder] code output
+    lassign [synth::run_post $script -track -release 1.8 $folder] code output
     list $code [synth::figure $output settle_us] [synth::figure $output ringing_pct] [string match *still\ falling* $output]
 } -result {0 {} 0.00 1}
 
 test track-no-fall {a residual that falls by less than 20 dB prints no ringing} -body {
     set folder [file join $scratch no_fall]
-    make_track $folder cancel 15.0
-    lassign [synth::run_post $script -track $folder] code output
+    make_track $folder cancel 15.0 tau 0.5e-6
+    lassign [synth::run_post $script -track -release 1.8 $folder] code output
     set cancel [synth::figure $output cancel_db]
     list $code [expr {abs($cancel - 15.0) <= 0.05}] [synth::figure $output ringing_pct] [string match *has\ not\ acquired* $output]
 } -result {0 1 {} 1}

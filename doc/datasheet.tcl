@@ -1,0 +1,837 @@
+# Writes doc/datasheet.rst from the last `signoff run signoff/kilnull.toml`.
+# Usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-out datasheet.rst?
+
+package require csv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root doc rows.tcl]
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc is_number {value} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        return 0
+    }
+    return [expr {![catch {expr {$value - $value == 0}} same] && $same}]
+}
+
+# options
+set options [dict create \
+    -values [file join $root build signoff kilnull spec values.csv] \
+    -sweeps [file join $root doc sweeps.csv] \
+    -pending [file join $root signoff pending] \
+    -noise [file join $root build datasheet spec] \
+    -out [file join $root doc datasheet.rst]]
+if {[llength $argv] % 2} {
+    fail "usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-out datasheet.rst?"
+}
+foreach {name value} $argv {
+    if {![dict exists $options $name]} {
+        fail "unknown option $name"
+    }
+    dict set options $name $value
+}
+set values_path [file normalize [dict get $options -values]]
+set spec_folder [file dirname $values_path]
+set out_path [file normalize [dict get $options -out]]
+
+# rows and corners
+set limits_path [file join $root signoff kilnull.limits.toml]
+set config_path [file join $root signoff kilnull.toml]
+foreach path [list $limits_path $config_path] {
+    read_text $path
+}
+set corners [read_corners $limits_path]
+if {[llength $corners] == 0} {
+    fail "$limits_path has no \[\[corner\]\]"
+}
+foreach corner $corners {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            fail "a corner of $limits_path has no $key"
+        }
+    }
+    lappend corner_names [dict get $corner name]
+}
+set rows {}
+foreach path [list $limits_path $config_path] source {locked project} {
+    foreach row [read_rows $path] {
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            fail "a \[\[spec\]\] row of $path has no name or figure"
+        }
+        set name [dict get $row name]
+        if {[info exists row_of($name)]} {
+            fail "row $name is written twice"
+        }
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[dict get $row stretch]} {
+            set group stretch
+        } elseif {$bench eq "model"} {
+            set group model
+        } else {
+            set group $source
+        }
+        dict set row group $group
+        dict set row bench $bench
+        set row_of($name) $row
+        lappend rows $name
+    }
+}
+
+# values of the run: row,where,value,unit,netlist
+set lines [split [string trim [read_text $values_path]] \n]
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    fail "$values_path has an unexpected header"
+}
+set number 1
+foreach line [lrange $lines 1 end] {
+    incr number
+    if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+        fail "$values_path line $number cannot be read: $line"
+    }
+    lassign $fields name where value unit netlist
+    if {![info exists row_of($name)]} {
+        fail "$values_path line $number names row $name, which no configuration has"
+    }
+    if {![is_number $value]} {
+        fail "$values_path line $number: '$value' is not a finite number"
+    }
+    if {$unit ne [dict get $row_of($name) unit]} {
+        fail "$values_path line $number gives $name in '$unit', and the row is in '[dict get $row_of($name) unit]'"
+    }
+    if {![regexp {^([^ ,]+)( |,|$)} $where -> corner] || $corner ni $corner_names} {
+        fail "$values_path line $number: '$where' is at no corner of $limits_path"
+    }
+    if {$netlist ni {schematic configured layout}} {
+        fail "$values_path line $number: unknown netlist '$netlist'"
+    }
+    lappend values($name) [list $value $where]
+}
+
+# table.md beside it says which rows the run had
+set table_path [file join $spec_folder table.md]
+set lines [split [string trim [read_text $table_path]] \n]
+if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+    fail "$table_path has an unexpected header"
+}
+set number 2
+foreach line [lrange $lines 2 end] {
+    incr number
+    set cells [split [string map {"\\|" \x01} $line] |]
+    if {[llength $cells] != 10 || [string trim [lindex $cells 0]] ne "" || [string trim [lindex $cells end]] ne ""} {
+        fail "$table_path line $number cannot be read: $line"
+    }
+    set about [string map {\x01 |} [string trim [lindex $cells 1]]]
+    set status_in_run($about) [string trim [lindex $cells 8]]
+}
+
+# pending rows: NAME:spec:ROW  reason
+set pending_path [dict get $options -pending]
+set number 0
+foreach line [split [read_text $pending_path] \n] {
+    incr number
+    if {[string trim $line] eq ""} {
+        continue
+    }
+    if {![regexp {^(\S+)\s\s+(\S.*)$} $line -> key reason]} {
+        fail "$pending_path line $number cannot be read: $line"
+    }
+    set parts [split $key :]
+    if {[llength $parts] < 2 || ![string match [lindex $parts 0] kilnull] || [lindex $parts 1] ne "spec"} {
+        continue
+    }
+    foreach name $rows {
+        if {[llength $parts] == 2 || [string match [lindex [split [lindex $parts 2] /] 0] $name]} {
+            if {![info exists pending($name)]} {
+                set pending($name) $reason
+            }
+        }
+    }
+}
+
+# Netlists
+
+# Drawn blocks that a run simulated from their extraction
+proc extracted_blocks {folder} {
+    set blocks {}
+    foreach line [split [read_text [file join $folder cells.spice]] \n] {
+        if {[regexp {^\* kilnull_(\S+), extracted by } $line -> name]} {
+            lappend blocks $name
+        }
+    }
+    return [lsort -unique $blocks]
+}
+
+proc netlist_text {blocks} {
+    if {[llength $blocks] == 0} {
+        return schematic
+    }
+    return "extracted: [join $blocks {, }]"
+}
+
+proc netlist_words {blocks} {
+    if {[llength $blocks] == 0} {
+        return "every block from its schematic"
+    }
+    set names [join [lrange $blocks 0 end-1] ", "]
+    set names [expr {$names eq "" ? [lindex $blocks 0] : "$names and [lindex $blocks end]"}]
+    return "$names extracted and the other blocks from their schematics"
+}
+
+proc where_folder {bench where} {
+    global spec_folder
+    return [file join $spec_folder $bench [regsub -all {[^A-Za-z0-9_.+-]} $where _]]
+}
+
+proc row_netlist {name} {
+    global row_of values
+    set bench [dict get $row_of($name) bench]
+    set found {}
+    foreach entry $values($name) {
+        lappend found [netlist_text [extracted_blocks [where_folder $bench [lindex $entry 1]]]]
+    }
+    set found [join [lsort -unique $found] "; "]
+    if {$bench eq "model"} {
+        return "model, characterised on $found"
+    }
+    return $found
+}
+
+# Judging
+
+proc margin {name value} {
+    global row_of
+    set low [dict get $row_of($name) min]
+    set high [dict get $row_of($name) max]
+    set margins {}
+    if {$low ne ""} {
+        lappend margins [expr {$value - $low}]
+    }
+    if {$high ne ""} {
+        lappend margins [expr {$high - $value}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# The entry {value where} of least margin
+proc worst_of {name entries} {
+    set worst [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[margin $name [lindex $entry 0]] < [margin $name [lindex $worst 0]]} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# Numbers keep the decimals that the bench printed
+proc decimals {value} {
+    if {[regexp {^[-+]?\d+\.(\d+)$} $value -> fraction]} {
+        return [string length $fraction]
+    }
+    if {[regexp {^[-+]?\d+$} $value]} {
+        return 0
+    }
+    return -1
+}
+
+proc shown {value places {sign ""}} {
+    if {$places < 0} {
+        return [format "%${sign}.4g" $value]
+    }
+    return [format "%${sign}.${places}f" $value]
+}
+
+proc limit_text {name} {
+    global row_of
+    set row $row_of($name)
+    set unit [dict get $row unit]
+    set low [dict get $row min]
+    set high [dict get $row max]
+    if {$low ne "" && $high ne ""} {
+        set text "$low to $high"
+    } elseif {$low ne ""} {
+        set text "at least $low"
+    } else {
+        set text "at most $high"
+    }
+    return [string trim "$text $unit"]
+}
+
+proc status_of {name} {
+    global row_of values status_in_run pending
+    set row $row_of($name)
+    set about [expr {[dict get $row about] ne "" ? [dict get $row about] : $name}]
+    if {[info exists values($name)]} {
+        set worst [worst_of $name $values($name)]
+        set status [expr {[margin $name [lindex $worst 0]] >= 0 ? "met" : "missed"}]
+        if {![info exists status_in_run($about)]} {
+            fail "row $name has values but is missing from the run's table.md"
+        }
+    } elseif {[info exists status_in_run($about)]} {
+        set status "not measured"
+    } else {
+        set status "not in this run"
+    }
+    if {[info exists status_in_run($about)] && ![string match "$status*" $status_in_run($about)]} {
+        fail "row $name is $status here and '$status_in_run($about)' in the run's table.md"
+    }
+    return $status
+}
+
+# Samples and conditions of a row's runs, in words
+proc runs_text {name} {
+    global values
+    set samples {}
+    set conditions {}
+    foreach entry $values($name) {
+        set where [lindex $entry 1]
+        if {[regexp {sample (\d+)} $where -> sample]} {
+            lappend samples $sample
+        }
+        foreach {-> key value} [regexp -all -inline {(\w+)=(\S+)} $where] {
+            dict lappend conditions $key $value
+        }
+    }
+    set words {}
+    dict for {key list} $conditions {
+        lappend words "$key [join [lsort -unique -real $list] {, }]"
+    }
+    set samples [lsort -unique $samples]
+    if {[llength $samples]} {
+        lappend words "[llength $samples] samples"
+    } else {
+        lappend words "no mismatch"
+    }
+    return [join $words ", "]
+}
+
+# RST list-table
+
+proc list_table {widths header body} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: [join $widths]" ""]
+    foreach cells [linsert $body 0 $header] {
+        set first 1
+        foreach cell $cells {
+            lappend lines [string trimright "   [expr {$first ? "*" : " "}] - $cell"]
+            set first 0
+        }
+    }
+    lappend lines ""
+    return [join $lines \n]
+}
+
+proc row_table {group} {
+    global rows row_of values corner_names pending
+    set body {}
+    foreach name $rows {
+        set row $row_of($name)
+        if {[dict get $row group] ne $group} {
+            continue
+        }
+        set status [status_of $name]
+        set cells [list "[dict get $row about] (``$name``)" [limit_text $name]]
+        if {[info exists values($name)]} {
+            set places [decimals [lindex $values($name) 0 0]]
+            foreach entry $values($name) {
+                set places [expr {max($places, [decimals [lindex $entry 0]])}]
+            }
+            lappend cells [runs_text $name]
+            foreach corner $corner_names {
+                set here {}
+                foreach entry $values($name) {
+                    if {[regexp "^$corner\( |,|\$\)" [lindex $entry 1]]} {
+                        lappend here $entry
+                    }
+                }
+                if {[llength $here] == 0} {
+                    lappend cells "not run"
+                    continue
+                }
+                set value [lindex [worst_of $name $here] 0]
+                lappend cells "[shown $value $places] ([shown [margin $name $value] $places +])"
+            }
+            lappend cells [lindex [worst_of $name $values($name)] 1] [row_netlist $name]
+        } else {
+            lappend cells "" {*}[lrepeat [llength $corner_names] ""] "" ""
+        }
+        if {[llength [dict get $row corners]] && [dict get $row reason] ne ""} {
+            append status " ([dict get $row reason])"
+        }
+        if {[info exists pending($name)]} {
+            append status ". Pending: $pending($name)"
+        }
+        lappend cells $status
+        lappend body $cells
+    }
+    if {[llength $body] == 0} {
+        fail "no row of group $group"
+    }
+    set header [list Row Limit Runs {*}$corner_names "Worst run" Netlist Status]
+    set widths [list 24 9 10 {*}[lrepeat [llength $corner_names] 9] 9 14 14]
+    return [list_table $widths $header $body]
+}
+
+# Slice testbench conditions
+
+proc spice_value {text params} {
+    set text [string tolower [string trim $text "{} "]]
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set expression ""
+    while {$text ne ""} {
+        if {[regexp {^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*} $text token mantissa suffix]} {
+            append expression [expr {$mantissa * ($suffix eq "" ? 1.0 : [dict get $scales $suffix])}]
+        } elseif {[regexp {^[a-z_]\w*} $text token]} {
+            if {![dict exists $params $token]} {
+                fail "the slice deck uses $token, which it does not set"
+            }
+            append expression [spice_value [dict get $params $token] $params]
+        } elseif {[regexp {^[-+*/() ]} $text token]} {
+            append expression $token
+        } else {
+            fail "cannot read '$text' in the slice deck"
+        }
+        set text [string range $text [string length $token] end]
+    }
+    if {[catch {expr $expression} number]} {
+        fail "cannot evaluate '$expression' from the slice deck"
+    }
+    return $number
+}
+
+# Top-level elements, .param values and the stop time of a run deck
+proc read_deck {path} {
+    set elements [dict create]
+    set params [dict create]
+    set depth 0
+    set control 0
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        set word [string tolower [lindex [split $line] 0]]
+        if {$word eq ".control"} {
+            set control 1
+        } elseif {$word eq ".endc"} {
+            set control 0
+        } elseif {$control} {
+            if {[regexp -nocase {^set\s+stop\s*=\s*(\S+)} $line -> stop]} {
+                dict set params stop $stop
+            }
+        } elseif {$word eq ".subckt"} {
+            incr depth
+        } elseif {$word eq ".ends"} {
+            incr depth -1
+        } elseif {$depth > 0} {
+            continue
+        } elseif {$word eq ".param"} {
+            foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} [string range $line 6 end]] {
+                dict set params [string tolower $name] $value
+            }
+        } elseif {[regexp {^[a-z]} $word] && ![dict exists $elements $word]} {
+            dict set elements $word $line
+        }
+    }
+    return [list $elements $params]
+}
+
+# Arguments of an element's sin or pwl source, or else its value
+proc element_fields {elements name path} {
+    if {![dict exists $elements $name]} {
+        fail "$path has no element $name"
+    }
+    set line [dict get $elements $name]
+    if {[regexp -nocase {\m(sin|pwl)\s*\(?([^)]*)\)?\s*$} $line -> kind arguments]} {
+        return [regexp -all -inline {\S+} $arguments]
+    }
+    return [list [lindex $line end]]
+}
+
+proc deck_conditions {folder} {
+    set path [file join $folder run.sp]
+    lassign [read_deck $path] elements params
+    foreach key {release fast_end stop} {
+        if {![dict exists $params $key]} {
+            fail "$path sets no $key"
+        }
+        set $key [spice_value [dict get $params $key] $params]
+    }
+    foreach name {vdd vrip vrin vrqp vleak vclear rrip rleakp rleakn rclear cloadp} {
+        set field($name) [element_fields $elements $name $path]
+    }
+    foreach name {rrip rleakp rleakn rclear cloadp} {
+        set $name [spice_value [lindex $field($name) 0] $params]
+    }
+
+    # references and leakage
+    lassign $field(vrip) i_mean i_amplitude frequency - - i_phase
+    lassign $field(vrin) - n_amplitude
+    lassign $field(vrqp) - - - - - q_phase
+    lassign $field(vleak) - leak_amplitude - - - leak_phase
+    foreach name {i_mean i_amplitude frequency i_phase n_amplitude q_phase leak_amplitude leak_phase} {
+        if {[set $name] eq ""} {
+            fail "$path: a sine source lacks its [string map {_ " "} $name]"
+        }
+        set $name [spice_value [set $name] $params]
+    }
+    set swing [expr {2.0 * abs($i_amplitude - $n_amplitude)}]
+    set lag [expr {$i_phase - $q_phase}]
+    set leak_current [expr {$leak_amplitude / ($rleakp + $rleakn)}]
+
+    # supply ramp and control edge
+    set ramp [spice_value [lindex $field(vdd) 2] $params]
+    lassign [lrange $field(vclear) end-3 end] edge_start - edge_end
+    set edge [expr {[spice_value $edge_end $params] - [spice_value $edge_start $params]}]
+
+    set table {}
+    lappend table [list "reference tones (refip, refin and refqp, refqn)" \
+        [format "%g MHz, %g mVppd differential, %g V common mode, Q %g degrees %s I" \
+            [expr {$frequency / 1e6}] [expr {$swing * 1e3}] $i_mean [expr {abs($lag)}] [expr {$lag >= 0 ? "after" : "before"}]]]
+    lappend table [list "reference source" [format "%g Ohm per side" $rrip]]
+    lappend table [list "leakage (strong tone)" \
+        [format "%g uA per side, %g degrees from I, floating Thevenin source between rxp and rxn" \
+            [expr {$leak_current * 1e6}] [expr {$leak_phase - $i_phase}]]]
+    lappend table [list "receiver source resistance" [format "%g kOhm per side" [expr {$rleakp / 1e3}]]]
+    lappend table [list "supply" [format "ramp of %g us from 0 V" [expr {$ramp * 1e6}]]]
+    lappend table [list "clear" [format "high until %g us" [expr {$release * 1e6}]]]
+    lappend table [list "fast" [format "high until %g us, then tracking to the end of the record at %g us" \
+        [expr {$fast_end * 1e6}] [expr {$stop * 1e6}]]]
+    lappend table [list "control edges" [format "%g ns through %g Ohm" [expr {$edge * 1e9}] $rclear]]
+    lappend table [list "output load" [format "%g pF per side" [expr {$cloadp * 1e12}]]]
+    return [list $table $release $fast_end]
+}
+
+# Release, end of the fast range and end of the record of another slice deck
+proc deck_timing {folder} {
+    set path [file join $folder run.sp]
+    lassign [read_deck $path] elements params
+    set timing {}
+    foreach key {release fast_end stop leak_ua fast_on} {
+        if {![dict exists $params $key]} {
+            fail "$path sets no $key"
+        }
+        dict set timing $key [spice_value [dict get $params $key] $params]
+    }
+    return $timing
+}
+
+# README's pin table and the paragraph under it
+
+proc readme_pins {} {
+    global root
+    set path [file join $root README.md]
+    if {![regexp {\n## Ports of kilnull_slice\n(.*?)\n## } [read_text $path] -> section]} {
+        fail "$path has no section Ports of kilnull_slice"
+    }
+    set table {}
+    set text {}
+    foreach line [split [string trim $section] \n] {
+        if {[string match |* $line]} {
+            set cells {}
+            foreach cell [lrange [split $line |] 1 end-1] {
+                lappend cells [string trim $cell]
+            }
+            if {![regexp {^-+$} [lindex $cells 0]]} {
+                lappend table $cells
+            }
+        } elseif {[string trim $line] ne ""} {
+            lappend text [string trim $line]
+        }
+    }
+    if {[llength $table] < 2 || [llength $text] == 0} {
+        fail "$path: the section Ports of kilnull_slice has no table or no text"
+    }
+    return [list $table [join $text "\n\n"]]
+}
+
+# Model sweeps
+
+proc read_sweeps {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "corner,sweep,leak_ua,leak_phase_deg,ref_vppd,cancel_db,settle_us"} {
+        fail "$path has an unexpected header"
+    }
+    set sweeps [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 7 || [lindex $fields 1] ni {level phase amplitude}} {
+            fail "$path line $number cannot be read: $line"
+        }
+        foreach value [lrange $fields 2 end] {
+            if {![is_number $value]} {
+                fail "$path line $number: '$value' is not a finite number"
+            }
+        }
+        dict lappend sweeps [lrange $fields 0 1] [lrange $fields 2 end]
+    }
+    return $sweeps
+}
+
+proc sweep_table {sweeps} {
+    set axes {level {0 "leakage level" "uA per side"} phase {1 "leakage phase" "degrees from I"} amplitude {2 "reference amplitude" "Vppd"}}
+    set body {}
+    foreach sweep {level phase amplitude} {
+        lassign [dict get $axes $sweep] column words unit
+        set found 0
+        dict for {key points} $sweeps {
+            lassign $key corner kind
+            if {$kind ne $sweep} {
+                continue
+            }
+            set found 1
+            set swept {}
+            set cancel {}
+            set settle {}
+            foreach point $points {
+                lappend swept [lindex $point $column]
+                lappend cancel [lindex $point 3]
+                lappend settle [lindex $point 4]
+            }
+            set lowest [lindex $points [lsearch -real -exact $cancel [tcl::mathfunc::min {*}$cancel]]]
+            lappend body [list $words $corner \
+                "[tcl::mathfunc::min {*}$swept] to [tcl::mathfunc::max {*}$swept] $unit ([llength $points] points)" \
+                [format "%.2f dB at %s %s" [lindex $lowest 3] [lindex $lowest $column] $unit] \
+                [format "%.2f to %.2f us" [tcl::mathfunc::min {*}$settle] [tcl::mathfunc::max {*}$settle]]]
+        }
+        if {!$found} {
+            fail "the sweeps have no $sweep sweep"
+        }
+    }
+    return [list_table {16 10 26 26 22} {Sweep Corner Range "Lowest cancellation" Settling} $body]
+}
+
+# Plot runs: tt without mismatch, or the first sample where there is none
+
+proc plot_run {bench {spec_folder ""}} {
+    if {$spec_folder eq ""} {
+        set spec_folder $::spec_folder
+    }
+    if {[file isdirectory [file join $spec_folder $bench tt]]} {
+        return [list [file join $spec_folder $bench tt] "tt without mismatch"]
+    }
+    set samples [glob -nocomplain -directory [file join $spec_folder $bench] -types d tt_sample_*]
+    if {[llength $samples] == 0} {
+        fail "no run of bench $bench at tt under $spec_folder"
+    }
+    set first [lindex [lsort -command {apply {{a b} {
+        expr {[lindex [split $a _] end] - [lindex [split $b _] end]}
+    }}} $samples] 0]
+    return [list $first "tt sample [lindex [split $first _] end]"]
+}
+
+proc figure {image caption} {
+    global out_path
+    if {![file exists [file join [file dirname $out_path] $image]]} {
+        fail "$image is missing beside $out_path, so run doc/plots.py first"
+    }
+    return ".. figure:: $image\n   :width: 100%\n\n   $caption\n"
+}
+
+# Gather
+
+lassign [readme_pins] pin_table pin_text
+lassign [deck_conditions [where_folder slice tt]] conditions release fast_end
+set sweeps [read_sweeps [dict get $options -sweeps]]
+
+set report [file join [file dirname $spec_folder] report.json]
+if {[file exists $report]} {
+    if {![regexp {"verdict":\s*"(\w+)"} [read_text $report] -> verdict]} {
+        fail "$report has no verdict"
+    }
+    set source "The figures below are from the last ``signoff run signoff/kilnull.toml``, which ended with SIGNOFF $verdict."
+} else {
+    set source "The figures below are from single benches run with ``signoff sim``, not from a whole sign-off run, so some rows are marked as not in this run."
+}
+
+set binding 0
+set met 0
+set open {}
+foreach name $rows {
+    if {[dict get $row_of($name) group] eq "stretch"} {
+        continue
+    }
+    incr binding
+    if {[status_of $name] eq "met"} {
+        incr met
+    } else {
+        lappend open "``$name`` ([status_of $name])"
+    }
+}
+if {[llength $open]} {
+    set tally "$met of $binding binding rows are met. The others are [join $open {, }]."
+} else {
+    set tally "All $binding binding rows are met."
+}
+
+set corner_body {}
+foreach corner $corners {
+    set passives [expr {[dict get $corner res] eq "" ? "typical" : "resistors [dict get $corner res], capacitors [dict get $corner cap]"}]
+    lappend corner_body [list [dict get $corner name] [dict get $corner process] "[dict get $corner vdd] V" "[dict get $corner temp] C" $passives]
+}
+
+lassign [plot_run slice] slice_folder slice_where
+lassign [plot_run vga] vga_folder vga_where
+lassign [plot_run noise_spectrum [file normalize [dict get $options -noise]]] noise_folder noise_where
+if {$slice_where ne "tt without mismatch"} {
+    fail "the slice bench has no run without mismatch at tt"
+}
+
+# Document
+
+set document {}
+lappend document ".. Generated by doc/datasheet.tcl from the values of the last sign-off run. Do not edit by hand, run make datasheet."
+lappend document {
+kilnull datasheet
+=================
+
+kilnull is one receive path of an analog sign-data LMS canceller for IHP
+SG13G2 full-duplex receivers. It removes the transmitter's leakage at the
+receiver's baseband summing node, the virtual ground of the TIA. The circuit
+is hand-written SPICE on the kit's sg13_hv devices.
+
+How the loop works
+------------------
+
+The leakage reaches the TIA's virtual ground (rxp, rxn) through the receiver's
+source resistance. Two Gilbert-cell VGAs take the I and Q reference tones,
+which are copies of what the transmitter sends, scale them by the weights wi
+and wq and inject their currents into the same node. What the TIA then puts
+out on outp and outn is the residual, the part of the leakage that the VGAs
+have not cancelled.
+
+Each weight is held on an OTA-C integrator, and a chopper correlator drives
+it. The correlator's limiter squares the reference, and the square wave drives
+a passive mixer. The residual reaches the mixer through a coupling capacitor
+and a source follower, so the mixer output is the residual multiplied by the
+sign of the reference. The integrator moves its weight for as long as that
+product has a mean, and it comes to rest when the residual holds nothing in
+phase with its reference. With both loops at rest the leakage is nulled in I
+and in Q. Because only the sign of the reference is used, the loop gain grows
+with the reference amplitude rather than with its square.
+
+Two CMOS inputs control the loop. While clear is high both weights are held at
+zero. With fast high the integrators run in the fast range, which is used for
+acquisition. With fast low they switch in larger capacitor and resistor values
+and the loop tracks at a much lower rate. A change of range must keep what the
+fast range acquired, and the rows under Tracking range and range change check
+this.
+
+The correlator and the integrator's two cells (kilnull_integrator_ota and
+kilnull_integrator_network) are drawn in Magic and simulated from their
+extraction, with the fingers of each transistor merged. The bias block, the
+VGAs and the TIA are simulated from their schematics.
+
+Pins
+----
+}
+lappend document [list_table {14 10 36 40} [lindex $pin_table 0] [lrange $pin_table 1 end]]
+lappend document $pin_text
+lappend document {
+Operating conditions
+--------------------
+
+The rows run at these corners, except where a row's corner column says
+not run.
+}
+lappend document [list_table {14 12 12 14 48} {Corner Process Supply Temperature Passives} $corner_body]
+set weak [deck_timing [lindex [plot_run slice_weak] 0]]
+set track [deck_timing [lindex [plot_run slice_track] 0]]
+if {[dict get $track fast_on] != 0} {
+    fail "the slice_track deck does not hold fast low"
+}
+lappend document [format {The slice testbenches drive the slice as below. The values are read from the
+slice bench's deck as it ran at tt. The weak-tone bench (slice_weak) has %g uA
+of leakage, releases clear at %g us, ends the fast range at %g us and the
+record at %g us. The tracking bench (slice_track) holds fast low throughout,
+releases clear at %g us and ends at %g us.
+} [dict get $weak leak_ua] [expr {[dict get $weak release] * 1e6}] [expr {[dict get $weak fast_end] * 1e6}] \
+    [expr {[dict get $weak stop] * 1e6}] [expr {[dict get $track release] * 1e6}] [expr {[dict get $track stop] * 1e6}]]
+lappend document [list_table {30 70} {Condition Value} $conditions]
+lappend document "
+Results
+-------
+
+$source
+
+Each corner column gives the worst run at that corner and, in brackets, its
+margin to the limit in the limit's unit. A positive margin means that the limit
+is met. Rows with samples were run with fixed-seed mismatch, and rows with
+temperatures were run at each of them, so the corner shows the worst of those
+runs. The Netlist column names the blocks that ran from their extraction, and
+every other block ran from its schematic.
+
+$tally
+
+Specification
+~~~~~~~~~~~~~
+"
+lappend document [row_table locked]
+lappend document {Tracking range and range change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These rows are the project's own. The first two make sure that the tracking
+range is really selected, and the last two that a range change keeps the
+cancellation that the fast range reached.
+}
+lappend document [row_table project]
+lappend document {Stretch goals
+~~~~~~~~~~~~~
+
+Stretch rows are printed and gate nothing.
+}
+lappend document [row_table stretch]
+lappend document {Model
+~~~~~
+
+The real-number model takes its parameters from block testbenches at each
+corner. Its rows compare the tracking range with the fast range and the model
+with the transistors.
+}
+lappend document [row_table model]
+lappend document {The model also sweeps the leakage level, the leakage phase and the reference
+amplitude at each corner, far beyond what the transistor benches can afford.
+The cancellation and settling below are in the fast range.
+}
+lappend document [sweep_table $sweeps]
+set sweep_corners {}
+foreach key [dict keys $sweeps] {
+    if {[lindex $key 0] ni $sweep_corners} {
+        lappend sweep_corners [lindex $key 0]
+    }
+}
+set sweep_corners [expr {[llength $sweep_corners] > 1 ? "[join [lrange $sweep_corners 0 end-1] {, }] and [lindex $sweep_corners end]" : $sweep_corners}]
+foreach sweep {level phase amplitude} words {"leakage level" "leakage phase" "reference amplitude"} {
+    lappend document [figure kilnull_sweep_$sweep.png \
+        "Fast-range cancellation and settling against the $words, from the real-number model at $sweep_corners, one line per corner."]
+}
+lappend document "Waveforms and spectra
+---------------------
+"
+lappend document [figure kilnull_acquisition.png \
+    "Residual and weights of the slice bench at $slice_where, with [netlist_words [extracted_blocks $slice_folder]]. clear is released at [format %g [expr {$release * 1e6}]] us and the fast range ends at [format %g [expr {$fast_end * 1e6}]] us. The residual is the one-cycle amplitude of the differential TIA output at the reference frequency."]
+lappend document [figure kilnull_vga_spectrum.png \
+    "Two-tone spectrum at the TIA output of one VGA at plus and at minus full-scale weight, from the vga bench at $vga_where, with [netlist_words [extracted_blocks $vga_folder]]. Levels are relative to the larger tone."]
+lappend document [figure kilnull_noise.png \
+    "Input-referred differential noise current at the TIA node with both weights at full scale, from the noise_spectrum bench (signoff/datasheet/kilnull_datasheet.toml, the noise bench's circuit with a swept analysis) at $noise_where, with [netlist_words [extracted_blocks $noise_folder]]. It is an estimate from .noise at the DC operating point, where the correlators do not switch."]
+lappend document "Layout
+------
+"
+lappend document [figure kilnull_correlator.png "The correlator (kilnull_correlator), drawn in Magic."]
+lappend document [figure kilnull_integrator.png "The integrator's two cells, kilnull_integrator_ota and kilnull_integrator_network, drawn in Magic."]
+
+set handle [open $out_path w]
+puts -nonewline $handle "[string trimright [join $document \n]]\n"
+close $handle
+puts "datasheet: [llength $rows] rows written to $out_path"

@@ -1,0 +1,186 @@
+# Long sweeps of the model at each corner, with the parameters that the model
+# bench of the last sign-off run wrote: cancellation and settling against
+# leakage level, leakage phase and reference amplitude.
+# Usage: tclsh model/sweeps.tcl ?run folder? (default build/signoff/kilnull)
+# Writes doc/sweeps.csv and doc/sweeps.rst.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model run.tcl]
+
+namespace eval sweeps {
+    variable corners {tt ss_cold ff_hot}
+    variable full_scale_ua 40.0
+
+    # strong-tone input of the slice bench
+    variable leak_ua 32.0
+    variable leak_phase_deg 30.0
+    variable ref_vppd 0.4
+
+    # dB about full scale, degrees, and Vppd
+    variable levels_db {-40 -30 -20 -14 -10 -6 -3 0 1 2 3}
+    variable phases_deg {0 45 90 135 180 225 270 315}
+    variable amplitudes_vppd {0.1 0.2 0.3 0.4 0.5 0.6 0.8}
+
+    # clear released at 1 us, then the slice bench's 2.4 us of fast range
+    variable release_us 1.0
+    variable fast_us 2.4
+
+    # the specification's limits that a sweep point is held to
+    variable least_cancel_db 25.0
+    variable least_weak_cancel_db 12.0
+    variable most_settle_us 2.0
+}
+
+# One fast-range acquisition: cancellation in dB and settling in us, the
+# latter "none" when the residual never settles within 1 dB
+proc sweeps::point {params work leak_ua phase_deg ref_vppd} {
+    variable release_us
+    variable fast_us
+    set stop_us [expr {$release_us + $fast_us}]
+    set options [model::options [dict create params $params work $work \
+        leak_ua $leak_ua leak_phase_deg $phase_deg ref_vppd $ref_vppd \
+        release_us $release_us fast_us $fast_us stop_us $stop_us]]
+    set record [model::simulate $options]
+    set table [waves::read_table $record]
+    set times [dict get $table time]
+    set outd [dict get $table outd]
+    set period [expr {1.0 / $model::tone}]
+    set release [expr {1e-6 * $release_us}]
+    set stop [expr {1e-6 * $stop_us}]
+    set uncancelled [waves::cycle_amplitude $times $outd $model::tone [expr {$release - 3 * $period}] $release]
+    set residual [waves::cycle_amplitude $times $outd $model::tone [expr {$stop - 3 * $period}] $stop]
+    set cancel [expr {20.0 * log10($uncancelled / $residual)}]
+    set track [waves::sliding_amplitude $times $outd $model::tone $release $stop $model::step]
+    if {[catch {waves::settle_time $track $residual 1.0 $release} settle]} {
+        if {![string match *never\ settles* $settle]} {
+            error $settle
+        }
+        set settle none
+    } else {
+        set settle [format %.3f [expr {1e6 * $settle}]]
+    }
+    return [list [format %.2f $cancel] $settle]
+}
+
+# Which limits a point misses: the strong-tone row at 32 uA and above, the
+# weak-tone row from 3.2 uA, and no cancellation row below the weak tone
+proc sweeps::misses {leak_ua cancel settle} {
+    variable least_cancel_db
+    variable least_weak_cancel_db
+    variable most_settle_us
+    set misses {}
+    if {$leak_ua >= 32.0 * 0.999} {
+        set least $least_cancel_db
+    } elseif {$leak_ua >= 3.2 * 0.999} {
+        set least $least_weak_cancel_db
+    } else {
+        set least ""
+    }
+    if {$least ne "" && $cancel < $least} {
+        lappend misses "cancellation under $least dB"
+    }
+    if {$settle eq "none" || $settle > $most_settle_us} {
+        lappend misses "settling over $most_settle_us us"
+    }
+    return $misses
+}
+
+proc sweeps::main {run} {
+    global root
+    variable corners
+    set rows {}
+    foreach corner $corners {
+        set params [file join $run spec model $corner model.params]
+        if {![file readable $params]} {
+            error "sweeps: no model parameters for $corner at $params; run signoff run signoff/kilnull.toml first"
+        }
+        set work [file join $root build sweeps $corner]
+        foreach db $sweeps::levels_db {
+            set leak [expr {$sweeps::full_scale_ua * pow(10, $db / 20.0)}]
+            lappend rows [list $corner level $leak $sweeps::leak_phase_deg $sweeps::ref_vppd \
+                {*}[sweeps::point $params $work $leak $sweeps::leak_phase_deg $sweeps::ref_vppd]]
+        }
+        foreach phase $sweeps::phases_deg {
+            lappend rows [list $corner phase $sweeps::leak_ua $phase $sweeps::ref_vppd \
+                {*}[sweeps::point $params $work $sweeps::leak_ua $phase $sweeps::ref_vppd]]
+        }
+        foreach vppd $sweeps::amplitudes_vppd {
+            lappend rows [list $corner amplitude $sweeps::leak_ua $sweeps::leak_phase_deg $vppd \
+                {*}[sweeps::point $params $work $sweeps::leak_ua $sweeps::leak_phase_deg $vppd]]
+        }
+        puts "sweeps: $corner done"
+    }
+    sweeps::write_csv [file join $root doc sweeps.csv] $rows
+    sweeps::write_rst [file join $root doc sweeps.rst] $rows $run
+}
+
+proc sweeps::write_csv {path rows} {
+    set out [open $path w]
+    puts $out "# generated by model/sweeps.tcl (make sweeps) from the model bench's parameters; do not edit"
+    puts $out "corner,sweep,leak_ua,leak_phase_deg,ref_vppd,cancel_db,settle_us"
+    foreach row $rows {
+        lassign $row corner sweep leak phase vppd cancel settle
+        puts $out [join [list $corner $sweep [format %.3f $leak] $phase $vppd $cancel $settle] ,]
+    }
+    close $out
+}
+
+proc sweeps::write_rst {path rows run} {
+    set out [open $path w]
+    puts $out ".. generated by model/sweeps.tcl (make sweeps); do not edit"
+    puts $out ""
+    puts $out "Model sweeps"
+    puts $out "============"
+    puts $out ""
+    puts $out "The real-number model of the slice was run with the parameters that the model bench"
+    puts $out "characterised at each corner in the sign-off run of [file tail $run] (build/signoff/[file tail $run]/spec/model/CORNER/model.params)."
+    puts $out "Each point is one fast-range acquisition: clear is released at 1.0 us and the residual is read over the"
+    puts $out "last three cycles of 2.4 us in the fast range, as the slice bench does. The VGA table was characterised at"
+    puts $out "400 mVppd, so points at other reference amplitudes extrapolate its cubic term."
+    puts $out "Unless a sweep varies it, the input is the slice bench's strong tone (32 uA at 30 degrees from I, 400 mVppd)."
+    puts $out "A point is held to the specification's limits: at least 25 dB of cancellation from the strong tone's"
+    puts $out "32 uA up, at least 12 dB from the weak tone's 3.2 uA up, and settling within 2 us at every level."
+    puts $out "Rebuild with ``make sweeps``."
+    puts $out ""
+    foreach {sweep title column unit} {
+        level "Leakage level" leak_ua uA
+        phase "Leakage phase" leak_phase_deg deg
+        amplitude "Reference amplitude" ref_vppd Vppd
+    } {
+        puts $out $title
+        puts $out [string repeat - [string length $title]]
+        puts $out ""
+        puts $out ".. list-table::"
+        puts $out "   :header-rows: 1"
+        puts $out ""
+        puts $out "   * - Corner"
+        puts $out "     - $column ($unit)"
+        puts $out "     - Cancellation (dB)"
+        puts $out "     - Settling (us)"
+        puts $out "     - Limits missed"
+        foreach row $rows {
+            lassign $row corner kind leak phase vppd cancel settle
+            if {$kind ne $sweep} {
+                continue
+            }
+            set value [dict get [dict create leak_ua [format %.2f $leak] leak_phase_deg $phase ref_vppd $vppd] $column]
+            set misses [sweeps::misses $leak $cancel $settle]
+            puts $out "   * - $corner"
+            puts $out "     - $value"
+            puts $out "     - $cancel"
+            puts $out "     - $settle"
+            puts $out "     - [expr {[llength $misses] ? [join $misses {, }] : {none}}]"
+        }
+        puts $out ""
+    }
+    close $out
+}
+
+set run [file join $root build signoff kilnull]
+if {[llength $argv] > 0} {
+    set run [file normalize [lindex $argv 0]]
+}
+if {[catch {sweeps::main $run} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -59,6 +59,10 @@ Rows that hold at every corner were also met at ss_cold and ff_hot in the same r
 
 The range change now moves the weights by 0.13 to 0.98 mV (weight_step_mv), against 8 to 17 mV in the first cut, and the lowest one-cycle cancellation after it was 38.90 dB for the strong tone and 19.30 dB for the weak one (ss_cold sample 1). The change still costs 4.8 to 7.2 dB against the fast range's own cancellation in the mismatch samples, more than the 3 dB aimed at. What is left is 0.75 of the integrator OTA's offset, because both idle bank plates share one node; Design review, section Review of the range-change fix (R5), and Design failures, section Slice, say what was tried.
 
+## Model
+
+A real-number SystemVerilog model of the slice (model/) carries the records that are too long for transistors. The model bench characterises every block at its corner through the same netlists as the slice benches, runs the model in Icarus Verilog, and runs the transistor slice without mismatch beside it. It prints the tracking ratio (settle_ratio) and the model's error against the transistors' fast-range cancellation (cancel_error_db) for the rows above. The document Slice model (doc/model.rst) describes its equations and decks, Model sweeps (doc/sweeps.rst) has the long sweeps of leakage level, phase and reference amplitude made by `make sweeps`, and the datasheet (doc/datasheet.rst, written by `make datasheet`) gathers the results at every corner with the plots.
+
 ## Simulation time
 
 The slice transient (7.8 us) at typical, with the correlator and integrator extracted, took 265 s of CPU time at the slice decks' relative tolerance of 1e-3 and 450 s at 1e-4, measured with `time ngspice -b run.sp` on the decks that signoff wrote, run side by side on the 8-core machine where the project is developed (Simulation settings has the comparison that allows 1e-3). With a transistor for every drawn finger the same run was about three times slower, which is why the slice simulates the merged extraction.
@@ -70,11 +74,13 @@ A whole `.ci/run` on a clean clone with an empty HOME took 1529 s there, or 160 
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole slice at typical and prints its figures |
-| `make check` | what CI runs: the measurement-script tests, the drawn cells and their extraction, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make check` | what CI runs: the drawn cells and their extraction, then the tests (measurement scripts, the model's testbench, the datasheet generator) beside `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | draws the correlator and the integrator's two cells in Magic (build/layout/) |
 | `make merged` | extracts the drawn cells with `signoff extract` and merges each transistor's fingers (build/merged/) |
 | `make pictures` | redraws doc/kilnull_correlator.png and doc/kilnull_integrator.png from the layouts |
 | `make crossed` | runs each block's shortest bench at the crossed corners of signoff/crossed/kilnull_crossed.toml, outside CI |
+| `make sweeps` | runs the slice model at every corner with the parameters of the last sign-off run, and writes doc/sweeps.rst and doc/sweeps.csv, outside CI |
+| `make datasheet` | writes the README's results table, the plots in doc/ and doc/datasheet.rst from the last sign-off run and the sweeps |
 
 The project needs these tools:
 
@@ -82,6 +88,8 @@ The project needs these tools:
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 - Magic with the kit's technology files, and KLayout's Python module under `$PYTHON_EXE` (the layout scripts add the EXTBlock layer with it, and the picture script draws with it). signoff runs the kit's KLayout rules and netgen itself.
 - tclsh 8.6 with tcltest and tcllib, and GNU make.
+- Icarus Verilog (iverilog and vvp) for the slice model, its testbench and the model bench.
+- For `make datasheet` only, matplotlib from PyPI, which the target installs into build/venv-plots.
 
 signoff/kilnull.limits.toml is an unchanged copy of the locked limits, and `signoff run` compares it with the lock. signoff/kilnull.toml includes it and lists the cells and benches. The drawn cells also have configurations of their own (signoff/kilnull_correlator.toml and signoff/kilnull_integrator.toml, kind analog) with DRC, LVS and one row on each block alone. In signoff/kilnull.toml they are simulated from Magic's extraction with the fingers of each transistor merged by layout/merge.tcl, because with a transistor for every finger the slice transient ran about three times slower. What is not met or not built yet is listed in signoff/pending with its reason, and `make check` prints that list.
 
@@ -119,7 +127,7 @@ The integrator is two cells so that integrator_loop can break the OTA's loops be
 | corners | tt at 3.3 V and 27 C, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 85 C |
 | reference tones | 5 MHz, 400 mVppd, 1.5 V common mode, through 500 Ohm per side |
 | leakage | floating Thevenin source between rxp and rxn, 2 kOhm per side, 30 degrees from I, 32 uA per side (strong) or 3.2 uA (weak) |
-| supply | ramp of 0.2 us, clear high until 3.0 us, fast range until 6.0 us, tracking until 7.8 us |
+| supply and controls | ramp of 0.2 us; slice: clear high until 3.0 us, fast range until 5.4 us, tracking until 7.2 us; slice_weak: the same 1.2 us earlier (release at 1.8 us, end at 6.0 us); slice_track: tracking from the release at 1.8 us until 7.8 us |
 | outputs | 0.3 pF per side |
 | controls | 1 ns edges through 100 Ohm |
 
@@ -131,6 +139,7 @@ The integrator is two cells so that integrator_loop can break the OTA's loops be
 | layout/ | Magic scripts of the drawn cells, the finger merge of their extracted netlists, and the layout picture script |
 | benches/ | plain ngspice decks, one per sign-off bench |
 | measure/ | Tcl post scripts for waveform arithmetic (DFT, settling, ringing, IM3, noise shares) |
-| tests/ | tests of the measurement scripts (tests/measure), planted-fault patches (tests/faults), test inputs written for one-off runs (tests/cases) |
+| model/ | the real-number SystemVerilog model of the slice, its runner, the model bench's characterisation decks and command, and the sweeps |
+| tests/ | tests of the measurement scripts (tests/measure), the model's self-checking testbench (tests/model), the datasheet generator's tests (tests/doc), planted-fault patches (tests/faults), test inputs written by the project (tests/cases) |
 | signoff/ | the configurations (the slice and the two drawn blocks), the copy of the locked limits, the pending list, and signoff/crossed/ for the crossed corners, which CI does not run |
-| doc/ | design review, design failures, crossed corners, simulation settings, the layout pictures and the results generator |
+| doc/ | datasheet and its generator, model description and sweeps, design review, design failures, crossed corners, simulation settings, the plots and layout pictures, and the results generator |
