@@ -19,7 +19,8 @@ setplot previous
 let in_pa = 1e12 * inoise_spectrum
 if $settled = 1
   wrdata noise_spectrum.dat in_pa
-  meas noise in_1meg_pa find in_pa at=1meg
+  * ten points a decade from 10 kHz put 1 MHz at index 20
+  let in_1meg_pa = in_pa[20]
   echo "in_1meg_pa = $&in_1meg_pa"
 else
   echo "noise_spectrum: the operating point is not the running slice, so no spectrum is written"

@@ -1,5 +1,5 @@
 # Writes doc/datasheet.rst from the last `signoff run signoff/kilnull.toml`.
-# Usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-out datasheet.rst?
+# Usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-run words? ?-out datasheet.rst?
 
 package require csv
 
@@ -34,9 +34,10 @@ set options [dict create \
     -sweeps [file join $root doc sweeps.csv] \
     -pending [file join $root signoff pending] \
     -noise [file join $root build datasheet spec] \
+    -run "the last ``signoff run signoff/kilnull.toml``" \
     -out [file join $root doc datasheet.rst]]
 if {[llength $argv] % 2} {
-    fail "usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-out datasheet.rst?"
+    fail "usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-run words? ?-out datasheet.rst?"
 }
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
@@ -558,7 +559,7 @@ proc readme_pins {} {
 # Model sweeps
 
 proc read_sweeps {path} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [lsearch -all -inline -not -glob [split [string trim [read_text $path]] \n] #*]
     if {[lindex $lines 0] ne "corner,sweep,leak_ua,leak_phase_deg,ref_vppd,cancel_db,settle_us"} {
         fail "$path has an unexpected header"
     }
@@ -569,10 +570,14 @@ proc read_sweeps {path} {
         if {[catch {csv::split $line} fields] || [llength $fields] != 7 || [lindex $fields 1] ni {level phase amplitude}} {
             fail "$path line $number cannot be read: $line"
         }
-        foreach value [lrange $fields 2 end] {
+        # a settling time of "none": the residual did not settle within the record
+        foreach value [lrange $fields 2 end-1] {
             if {![is_number $value]} {
                 fail "$path line $number: '$value' is not a finite number"
             }
+        }
+        if {[lindex $fields end] ne "none" && ![is_number [lindex $fields end]]} {
+            fail "$path line $number: '[lindex $fields end]' is neither a settling time nor none"
         }
         dict lappend sweeps [lrange $fields 0 1] [lrange $fields 2 end]
     }
@@ -600,10 +605,20 @@ proc sweep_table {sweeps} {
                 lappend settle [lindex $point 4]
             }
             set lowest [lindex $points [lsearch -real -exact $cancel [tcl::mathfunc::min {*}$cancel]]]
+            set settled [lsearch -all -inline -not -exact $settle none]
+            set unsettled [expr {[llength $settle] - [llength $settled]}]
+            if {[llength $settled]} {
+                set settling [format "%.2f to %.2f us" [tcl::mathfunc::min {*}$settled] [tcl::mathfunc::max {*}$settled]]
+            } else {
+                set settling "none settled"
+            }
+            if {$unsettled} {
+                append settling ", $unsettled not settled"
+            }
             lappend body [list $words $corner \
                 "[tcl::mathfunc::min {*}$swept] to [tcl::mathfunc::max {*}$swept] $unit ([llength $points] points)" \
                 [format "%.2f dB at %s %s" [lindex $lowest 3] [lindex $lowest $column] $unit] \
-                [format "%.2f to %.2f us" [tcl::mathfunc::min {*}$settle] [tcl::mathfunc::max {*}$settle]]]
+                $settling]
         }
         if {!$found} {
             fail "the sweeps have no $sweep sweep"
@@ -650,7 +665,7 @@ if {[file exists $report]} {
     if {![regexp {"verdict":\s*"(\w+)"} [read_text $report] -> verdict]} {
         fail "$report has no verdict"
     }
-    set source "The figures below are from the last ``signoff run signoff/kilnull.toml``, which ended with SIGNOFF $verdict."
+    set source "The figures below are from [dict get $options -run], which ended with SIGNOFF $verdict."
 } else {
     set source "The figures below are from single benches run with ``signoff sim``, not from a whole sign-off run, so some rows are marked as not in this run."
 }

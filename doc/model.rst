@@ -103,6 +103,16 @@ the release, the time in the fast range and the stop time. ``make sweeps``
 runs the model at every corner from the parameters of the last sign-off run
 and writes doc/sweeps.rst and doc/sweeps.csv.
 
+In the sweeps of the clean-clone run of commit 387cb5f, every point that
+misses a limit lies where the leakage's I component approaches the VGA's
+full-scale current, which scales with the reference amplitude (about 39 uA
+per side at 400 mVppd at tt): leakage of 40 uA and more at 400 mVppd, and the
+strong tone with references of 300 mVppd and less. At the strong tone's level
+the model cancels by 61.6 dB or more at every leakage phase and corner. Below
+it the cancellation falls with the level, because the residual floor that the
+correlators' offset sets is fixed, down to 26.7 dB at 0.4 uA (40 dB below full
+scale), where no row of the specification applies.
+
 The model's own testbench, tests/model/kilnull_model_check.sv, is run by
 ``make test``. It checks the decay rate against the loop's rate in both
 ranges, the finite-gain floor against the integrator gain, that a reversed

@@ -239,7 +239,7 @@ def read_sweeps(path):
     if not path.is_file():
         raise DataError(f"cannot read {path}")
     with open(path, newline="") as stream:
-        reader = csv.reader(stream)
+        reader = csv.reader(line for line in stream if not line.startswith("#"))
         header = next(reader, [])
         if header != SWEEP_COLUMNS:
             raise DataError(f"{path} has columns {','.join(header) or 'none'}, expected {','.join(SWEEP_COLUMNS)}")
@@ -247,11 +247,13 @@ def read_sweeps(path):
         for number, fields in enumerate(reader, 2):
             if len(fields) != len(SWEEP_COLUMNS) or fields[1] not in SWEEPS:
                 raise DataError(f"{path} line {number} cannot be read: {','.join(fields)}")
+            # a settling time of "none": the residual did not settle within the record
             try:
-                values = [float(field) for field in fields[2:]]
+                values = [float(field) for field in fields[2:6]]
+                values.append(math.nan if fields[6] == "none" else float(fields[6]))
             except ValueError:
                 raise DataError(f"{path} line {number} has a field that is not a number: {','.join(fields)}") from None
-            if not all(map(math.isfinite, values)):
+            if not all(map(math.isfinite, values[:4])) or not (fields[6] == "none" or math.isfinite(values[4])):
                 raise DataError(f"{path} line {number} has a value that is not finite")
             rows.append(dict(zip(SWEEP_COLUMNS, fields[:2] + values)))
     missing = [sweep for sweep in SWEEPS if not any(row["sweep"] == sweep for row in rows)]
@@ -273,8 +275,11 @@ def sweeps(path):
             x = [row[column] for row in chosen]
             left.plot(x, [row["cancel_db"] for row in chosen], "o-", markersize=3, label=corner)
             right.plot(x, [row["settle_us"] for row in chosen], "o-", markersize=3, label=corner)
+            unsettled = [row[column] for row in chosen if math.isnan(row["settle_us"])]
+            if unsettled:
+                right.plot(unsettled, [0.0] * len(unsettled), "x", color=right.lines[-1].get_color())
         left.set_ylabel("fast-range cancellation (dB)")
-        right.set_ylabel("fast-range settling (us)")
+        right.set_ylabel("fast-range settling (us), x: not settled")
         for axis in (left, right):
             axis.set_xlabel(label)
             axis.grid(True, alpha=0.3)

@@ -109,7 +109,11 @@ foreach row $rows {
     set worst [expr {[llength $sampled] ? [tcl::mathfunc::$pick {*}$sampled] : ""}]
     set typical [expr {$typical eq "" ? "" : [format "%.2f %s" $typical $unit]}]
     set worst [expr {$worst eq "" ? "" : [format "%.2f %s" $worst $unit]}]
-    lappend table "| [dict get $row about] | $limit | $typical | $worst | $bench | [extracted_cells $spec_folder $bench] |"
+    set netlist [extracted_cells $spec_folder $bench]
+    if {$bench eq "model"} {
+        set netlist "model, characterised on $netlist"
+    }
+    lappend table "| [dict get $row about] | $limit | $typical | $worst | $bench | $netlist |"
 }
 
 # splice between the markers

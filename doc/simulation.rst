@@ -58,8 +58,9 @@ The vga and noise benches, which resolve small distortion and noise, keep
 Record lengths
 --------------
 
-The slice and slice_weak decks release clear at 3.0 us, run the fast range
-until 5.4 us and track until 7.2 us. The fast range was 3.0 us long at first.
+The slice deck releases clear at 3.0 us, runs the fast range until 5.4 us
+and tracks until 7.2 us. The fast range of slice and slice_weak was 3.0 us
+long at first.
 The worst settling time in the sign-off runs is 1.28 us (ss_cold sample 3),
 and on the records of the longer fast range the one-cycle residual without
 mismatch moved by less than 0.1 dB between 2.4 and 3.0 us after the release
@@ -74,8 +75,9 @@ row. Releasing it at 1.8 us, when the bias core and V_wcm were already within
 without a settling row release at 1.8 us. slice_weak keeps the same 2.4 us of
 fast range and 1.8 us of tracking, so it ends at 6.0 us. slice_track tracks
 for 5 us from its release and ends at 6.8 us instead of 11 us. The half-travel
-times are about 1 us, and after 6 us of tracking the residual had fallen by
-34 dB at ss_cold in the sign-off run with that length, against a 20 dB row.
+times are about 1 us, and after 5 us of tracking the residual had fallen by
+28.2 dB at ss_cold, against a 20 dB row (slice_track in the sign-off run of
+the clean-clone .ci/run of commit 387cb5f).
 The readiness check moves with the release in both (1.2 us), and the post
 script takes the release from its -release option.
 
@@ -87,5 +89,5 @@ ran in 41 s instead of 124 s and one integrator_loop run in 50 s instead of
 71 s of CPU time, with every printed figure the same. The slice decks, which
 start from a supply ramp, ran only about 6% faster with KLU (170 against 181 s
 of wall time for one tt run beside others) and moved the cancellation without
-mismatch by 0.2 dB, so they keep the default solver, as
-does tia_loop, which gained nothing.
+mismatch by 0.2 dB, so they keep the default solver, as does tia_loop, which
+gained nothing.
