@@ -48,12 +48,13 @@ in the project now.
      - The model carries VGA third-harmonic current, the TIA at 15 MHz and a
        true square wave.
      - model bench, model_agreement row, with model_cancel_no_hd3_db printed
-       beside model_cancel_db. Exists. The extracted VGA's third harmonic is
-       -65 to -75 dBc, far below the plan's -42 dBc, and removing it moved the
-       model's cancellation by -0.4, +2.1 and -1.1 dB at tt, ss_cold and
+       beside model_cancel_db. Exists. The VGA's third harmonic in the
+       model bench's tables is -56 to -74 dBc over the weights and corners,
+       far below the plan's -42 dBc, and removing it moved the
+       model's cancellation by +0.4, +2.1 and -1.1 dB at tt, ss_cold and
        ff_hot, where the floor near 65 dB is set by the correlators' offset
-       of about 0.1 mV (model bench in `make check`, extracted correlator and
-       integrator).
+       of about 0.1 mV (model bench in the clean-clone run of commit 387cb5f,
+       extracted correlator and integrator).
    * - 4
      - The uncancelled level was taken while the bias could still be starting,
        so a slow start-up corrupted cancel_db and settle_us.
