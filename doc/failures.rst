@@ -346,6 +346,24 @@ Correlator offset read while still settling (tt)
   correlator's offset as 93 uV, where later windows from 1.6 us on read 98
   to 107 uV. The window now starts at 1.4 us.
 
+VGA deck stopped at one weight (ss_cold)
+  The first VGA deck found a new operating point for each of its weights and
+  ran a short transient from it. At ss_cold the transient for the weight of
+  0.375 V stopped at its first time point ("timestep too small" at the TIA's
+  common-mode node), and the run printed zeros for that weight. The deck now
+  steps the weight through all 15 values in one transient from one operating
+  point, and the bench fails on a window with no reference tone.
+
+Planted range-switch fault not caught (every corner)
+  With the range switch driven by the wrong phase, the fast range is 2.5
+  times slower, and the model's fast-range run of 3 us and the transistor
+  slice's fast range both ended before the residual settled. The model bench
+  then stopped on the missing settling time and printed no figure, which the
+  sign-off run counts as no value, not as a failed row. The tracking ratio now
+  comes from two model runs of 25 us, one in each range, the fast-range run
+  for the agreement prints no settling time when there is none, and the bench
+  needs only the slice's cancellation. The fault now gives a ratio of 1.6.
+
 Model run at twice the reference amplitude (every corner)
   The first model bench passed the model 0.8 Vppd where the slice has 0.4
   Vppd, from four times the peak amplitude instead of two. The loop ran
