@@ -67,7 +67,7 @@ A real-number SystemVerilog model of the slice (model/) carries the records that
 
 The slice transient (then 7.8 us) at typical, with the correlator and integrator extracted, took 265 s of CPU time at the slice decks' relative tolerance of 1e-3 and 450 s at 1e-4, measured with `time ngspice -b run.sp` on the decks that signoff wrote, run side by side on the 8-core machine where the project is developed (Simulation settings has the comparison that allows 1e-3). With a transistor for every drawn finger the same run was about three times slower, which is why the slice simulates the merged extraction.
 
-The whole `.ci/run` of commit 387cb5f on a clean clone with an empty HOME took 1675 s on that machine (27.9 minutes, about 202 CPU-minutes), with `make check` at 1676 s by its own clock. The `signoff run` of signoff/kilnull.toml took 1226 s for its rows, with the model bench's three runs among them, and 440 s for its three planted faults, while the two drawn blocks' configurations and the tests ran beside it. On a 2-core machine the same work would take roughly 100 minutes, an estimate that was not run. Before the model bench, a clean-clone run took 1725 s (174 CPU-minutes). To make room for the model bench and its fault, the fast range of slice and slice_weak was cut to 2.4 us, slice_weak and slice_track release clear at 1.8 us, slice_track ends at 6.8 us, two integrator benches use the KLU solver, and `make check` runs the configurations side by side (Simulation settings, section Record lengths). A local `make check` with the model bench and the old records took 1979 s.
+The whole `.ci/run` of commit 387cb5f on a clean clone with an empty HOME took 1675 s on that machine (27.9 minutes, about 202 CPU-minutes), with `make check` at 1676 s by its own clock. The `signoff run` of signoff/kilnull.toml took 1226 s for its rows, with the model bench's three runs among them, and 440 s for its three planted faults, while the two drawn blocks' configurations and the tests ran beside it. On a 2-core machine the same work would take roughly 100 minutes, an estimate that was not run. Before the model bench, a clean-clone run took 1725 s (174 CPU-minutes). To make room for the model bench and its fault, the fast range of slice and slice_weak was cut to 2.4 us, slice_weak and slice_track release clear at 1.8 us, slice_track ends at 6.8 us, two integrator benches use the KLU solver, and `make check` runs the configurations side by side (Simulation settings, section Record lengths). A local `make check` with the model bench and the old records took 1979 s. A second clean-clone `.ci/run`, of commit 204713d with the datasheet and this table, took 1607 s (about 194 CPU-minutes), ended with SIGNOFF PASS on all three configurations, and wrote a values table identical to the first.
 
 ## Running
 
