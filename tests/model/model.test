@@ -149,4 +149,11 @@ test runner-bad-parameters {the runner fails when the model refuses its paramete
     list [expr {$code != 0}] [string match {*unknown name*} $output]
 } -result {1 1}
 
+test runner-unsettled {a record that ends before the residual settles prints no settling time} -body {
+    lassign [run_program tclsh [file join $root model run.tcl] -params [file join $cases typical.params] \
+        -work [file join $scratch run] -fast_us 0.6 -stop_us 1.6] code output
+    list $code [regexp -line {^model_cancel_db = } $output] [regexp -line {^model_settle_us = } $output] \
+        [string match {*does not settle*} $output]
+} -result {0 1 0 1}
+
 cleanupTests
