@@ -1,5 +1,5 @@
 * slice testbench circuit, shared by the slice decks
-* The deck sets leak_ua, release, fast_on and fast_end.
+* The deck sets leak_ua, desired_ua, desired_deg, release, fast_on and fast_end.
 
 * supply ramp of 0.2 us
 vdd vdd 0 pwl 0 0 0.2u {vdd}
@@ -15,9 +15,12 @@ rrqp rqp refqp 500
 rrqn rqn refqn 500
 
 * leakage: floating Thevenin source, 30 degrees from I, 2 kOhm per side
-vleak leakp leakn sin(0 {4e-3*leak_ua} 5meg 0 0 30)
+vleak leakp desired sin(0 {4e-3*leak_ua} 5meg 0 0 30)
 rleakp leakp rxp 2k
 rleakn leakn rxn 2k
+
+* desired tone at 4 MHz, in series with the leakage
+vdesired desired leakn sin(0 {4e-3*desired_ua} 4meg 0 0 {desired_deg})
 
 * controls with 1 ns edges through 100 Ohm
 vclear clearsrc 0 pwl(0 0 0.2u {vdd} {release} {vdd} {release+1n} 0)

@@ -1,6 +1,6 @@
 # Post script of the slice benches: cancellation, settling, ringing and power
 # from the table that the deck writes (slice.dat in the run folder).
-# Usage: tclsh measure/slice.tcl ?-track? ?-release US? ?folder?   (default: $SIGNOFF_DIR)
+# Usage: tclsh measure/slice.tcl ?-track|-desired? ?-release US? ?folder?   (default: $SIGNOFF_DIR)
 
 source [file join [file dirname [info script]] waves.tcl]
 
@@ -22,6 +22,13 @@ namespace eval slice {
     variable least_half_travel 0.4e-6
     variable least_fall_db 20.0
 
+    # A 1 us window holds five cycles of the leakage and four of the desired
+    # tone, so the two are orthogonal in it. The range change and the
+    # desired-tone bench are measured on such windows.
+    variable window 1.0e-6
+    variable desired_tone 4e6
+    variable desired_track_time 9.0e-6
+
     # printed in front of every figure name (the model bench's own slice run)
     variable prefix ""
 }
@@ -40,6 +47,13 @@ proc slice::set_release {release} {
 proc slice::report {name format value} {
     variable prefix
     puts [format "%s%s = $format" $prefix $name $value]
+}
+
+proc slice::ratio_db {numerator denominator} {
+    if {!($numerator > 0) || !($denominator > 0)} {
+        error "a level of $numerator V over $denominator V has no ratio in dB"
+    }
+    return [expr {20.0 * log10($numerator / $denominator)}]
 }
 
 # One-cycle means of a column, on windows ending at start + step ... stop
@@ -220,6 +234,7 @@ proc slice::measure {folder} {
     variable fast_end
     variable track_end
     variable step
+    variable window
 
     lassign [slice::open_record $folder] table times outd uncancelled
     set period [expr {1.0 / $tone}]
@@ -251,6 +266,11 @@ proc slice::measure {folder} {
     set after_q [waves::window_mean $times [dict get $table wq] [expr {$fast_end + $period}] [expr {$fast_end + 2 * $period}]]
     puts [format "weight_step_mv = %.3f" [expr {1e3 * hypot($after_i - $before_i, $after_q - $before_q)}]]
 
+    # change cost on 1 us windows
+    set fast_window [waves::dft_amplitude $times $outd $tone [expr {$fast_end - $window}] $fast_end]
+    set later_windows [waves::sliding_amplitude $times $outd $tone $fast_end $track_end $step $window]
+    puts [format "change_cost_db = %.2f" [slice::ratio_db [waves::largest_amplitude $later_windows] $fast_window]]
+
     set gate [dict get $table gate]
     set first [waves::index_at $times $ready_at]
     set gates [lrange $gate $first end]
@@ -258,20 +278,74 @@ proc slice::measure {folder} {
     puts [format "gate_high = %.3f" [tcl::mathfunc::max {*}$gates]]
 }
 
+# Range change with a desired tone beside the leakage, on 1 us windows
+proc slice::measure_desired {folder} {
+    variable tone
+    variable desired_tone
+    variable window
+    variable release
+    variable fast_end
+    variable desired_track_time
+    variable step
+
+    set ready_at [expr {$release - $window}]
+    set end [expr {$fast_end + $desired_track_time}]
+    set table [slice::read_record $folder]
+    set times [dict get $table time]
+    waves::check_window $times $ready_at $end
+    slice::check_ready $times $table $ready_at
+    set outd [dict get $table outd]
+
+    # levels before the release
+    set uncancelled [waves::dft_amplitude $times $outd $tone $ready_at $release]
+    set desired_before [waves::dft_amplitude $times $outd $desired_tone $ready_at $release]
+    slice::report uncancelled_mv %.3f [expr {1e3 * $uncancelled}]
+    slice::report desired_mv %.3f [expr {1e3 * $desired_before}]
+
+    # leakage across the change
+    set residual_fast [waves::dft_amplitude $times $outd $tone [expr {$fast_end - $window}] $fast_end]
+    set residual_last [waves::dft_amplitude $times $outd $tone [expr {$end - $window}] $end]
+    set after_change [waves::sliding_amplitude $times $outd $tone $fast_end $end $step $window]
+    set cancel [slice::ratio_db $uncancelled $residual_fast]
+    set switch_cancel [slice::ratio_db $uncancelled [waves::largest_amplitude $after_change]]
+    slice::report cancel_db %.2f $cancel
+    slice::report switch_cancel_db %.2f $switch_cancel
+    slice::report track_cancel_db %.2f [slice::ratio_db $uncancelled $residual_last]
+    slice::report change_cost_db %.2f [expr {$cancel - $switch_cancel}]
+
+    # Desired tone, its level in the last window of the range change against its
+    # level before the release. A negative loss is a louder tone.
+    set desired_fast [waves::dft_amplitude $times $outd $desired_tone [expr {$fast_end - $window}] $fast_end]
+    set desired_last [waves::dft_amplitude $times $outd $desired_tone [expr {$end - $window}] $end]
+    slice::report desired_loss_fast_db %.2f [slice::ratio_db $desired_before $desired_fast]
+    slice::report desired_loss_track_db %.2f [slice::ratio_db $desired_before $desired_last]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set procedure slice::measure
-    if {[lindex $argv 0] eq "-track"} {
-        set procedure slice::measure_track
-        set argv [lrange $argv 1 end]
-    }
-    if {[lindex $argv 0] eq "-release"} {
-        set value [lindex $argv 1]
-        if {![string is double -strict $value] || $value <= 0} {
-            puts stderr "slice: -release takes a time in us, not '$value'"
-            exit 2
+    while {[string match -* [lindex $argv 0]]} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            -track - -desired {
+                if {$procedure ne "slice::measure"} {
+                    puts stderr "slice: give only one of -track and -desired"
+                    exit 2
+                }
+                set procedure slice::measure_[string range $option 1 end]
+            }
+            -release {
+                set argv [lassign $argv value]
+                if {![string is double -strict $value] || $value <= 0} {
+                    puts stderr "slice: -release takes a time in us, not '$value'"
+                    exit 2
+                }
+                slice::set_release [expr {1e-6 * $value}]
+            }
+            default {
+                puts stderr "slice: unknown option $option"
+                exit 2
+            }
         }
-        slice::set_release [expr {1e-6 * $value}]
-        set argv [lrange $argv 2 end]
     }
     waves::main slice $procedure $argv
 }

@@ -169,18 +169,21 @@ proc waves::value_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# One-cycle amplitude at frequency f for windows ending at start + step,
-# start + 2 step, ... up to stop. Returns a list of {end amplitude} pairs.
-proc waves::sliding_amplitude {times values f start stop step} {
-    set period [expr {1.0 / $f}]
+# Amplitude at frequency f for windows ending at start + step,
+# start + 2 step, ... up to stop. The windows are one cycle long unless a
+# length is given. Returns a list of {end amplitude} pairs.
+proc waves::sliding_amplitude {times values f start stop step {length ""}} {
+    if {$length eq ""} {
+        set length [expr {1.0 / $f}]
+    }
     set result {}
     set count [expr {int(floor(($stop - $start) / $step + 1e-9))}]
     for {set k 1} {$k <= $count} {incr k} {
         set end [expr {$start + $k * $step}]
-        if {$end - $period < [lindex $times 0]} {
+        if {$end - $length < [lindex $times 0]} {
             continue
         }
-        lappend result [list $end [dft_amplitude $times $values $f [expr {$end - $period}] $end]]
+        lappend result [list $end [dft_amplitude $times $values $f [expr {$end - $length}] $end]]
     }
     return $result
 }

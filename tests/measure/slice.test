@@ -155,6 +155,16 @@ test slice-switch-worst-last {of two dips the deeper one counts, deeper last} -b
     synth::figure $output switch_cancel_db
 } -result 14.00
 
+# A fast residual settled well before 5.4 us, and a 1.2 us dip of 20 dB
+# after the change, so whole 1 us windows lie inside it.
+test slice-change-cost {cost of the range change on 1 us windows} -body {
+    set folder [file join $scratch change_cost]
+    make_slice $folder tau 0.05e-6 bumps {{5.7e-6 6.9e-6 20.0}}
+    lassign [synth::run_post $script $folder] code output
+    set cost [synth::figure $output change_cost_db]
+    list $code [synth::figure $output switch_cancel_db] [expr {abs($cost - 20.0) <= 0.02}]
+} -result {0 20.00 1}
+
 test slice-weight-step {a step of 3 and -4 mV at the change} -body {
     set folder [file join $scratch step]
     make_slice $folder step_i 0.003 step_q -0.004
@@ -206,6 +216,130 @@ test slice-missing-column {a record without the weights fails} -body {
     lassign [synth::run_post $script $folder] code output
     list $code [string match *column* $output]
 } -result {1 1}
+
+# A record of the desired-tone bench, in whole ns: released at 2.0 us, range
+# change at 4.4 us, end at 13.4 us. The leakage falls to cancel_fast dB by the
+# change, sits at cancel_track dB after it and at cancel_last dB over the
+# last 1 us, with dips of {begin end dB} in ns. The 4 MHz desired tone moves
+# by desired_fast_db after the release and by desired_last_db after the change.
+proc make_desired {folder args} {
+    array set option {cancel_fast 40.0 cancel_track 30.0 cancel_last 36.0 dips {} desired_fast_db -3.0 desired_last_db -1.0 core_settles 0.5e-6}
+    array set option $args
+    file mkdir $folder
+    set uncancelled 0.64
+    set desired 0.064
+    set level [expr {$uncancelled / pow(10, $option(cancel_fast) / 20.0)}]
+    set omega [expr {2.0 * acos(-1) * 5e6}]
+    set omega_desired [expr {2.0 * acos(-1) * 4e6}]
+    set rows {}
+    for {set n 0} {$n <= 13400} {incr n} {
+        set t [expr {$n * 1e-9}]
+        if {$n <= 2000} {
+            set amplitude $uncancelled
+            set desired_amplitude $desired
+        } elseif {$n <= 4400} {
+            set amplitude [expr {$level + ($uncancelled - $level) * exp(-($n - 2000) / 100.0)}]
+            set desired_amplitude [expr {$desired * pow(10, $option(desired_fast_db) / 20.0)}]
+        } else {
+            set cancel [expr {$n > 12400 ? $option(cancel_last) : $option(cancel_track)}]
+            foreach dip $option(dips) {
+                lassign $dip begin end dip_db
+                if {$n > $begin && $n <= $end} {
+                    set cancel $dip_db
+                }
+            }
+            set amplitude [expr {$uncancelled / pow(10, $cancel / 20.0)}]
+            set desired_amplitude [expr {$desired * pow(10, $option(desired_last_db) / 20.0)}]
+        }
+        set outd [expr {$amplitude * sin($omega * $t + 0.4) + $desired_amplitude * sin($omega_desired * $t + 1.1)}]
+        if {$t < $option(core_settles)} {
+            set vcore [expr {0.14 * $t / $option(core_settles)}]
+        } else {
+            set vcore 0.14
+        }
+        lappend rows [list $t $outd 0.0 0.0 $vcore 2.2 0.012 0.0]
+    }
+    synth::write_table [file join $folder slice.dat] {time outd wi wq vcore vwcm power gate} $rows
+}
+
+set desired_folder [file join $scratch desired]
+make_desired $desired_folder dips {{5000 6200 20.0}}
+lassign [synth::run_post $script -desired -release 2.0 $desired_folder] desired_code desired_output
+
+# The dip spans 5.0 to 6.2 us, between the window that ends at the change
+# and the last one, so only the sliding windows see it.
+test desired-cancel {leakage figures of a two-tone record} -body {
+    set figures {}
+    foreach name {uncancelled_mv desired_mv cancel_db switch_cancel_db track_cancel_db change_cost_db} {
+        lappend figures [synth::figure $desired_output $name]
+    }
+    list $desired_code $figures
+} -result {0 {640.000 64.000 40.00 20.00 36.00 20.00}}
+
+test desired-tone {loss of the desired tone in each range} -body {
+    list $desired_code [synth::figure $desired_output desired_loss_fast_db] [synth::figure $desired_output desired_loss_track_db]
+} -result {0 3.00 1.00}
+
+test desired-figures-only {every line that reads as a figure is a known one} -body {
+    set names {}
+    foreach line [split $desired_output \n] {
+        if {[string match "* = *" $line]} {
+            lappend names [lindex $line 0]
+        }
+    }
+    list $desired_code $names
+} -result {0 {ready_vcore_error_pct ready_vwcm_error_pct uncancelled_mv desired_mv cancel_db switch_cancel_db track_cancel_db change_cost_db desired_loss_fast_db desired_loss_track_db}}
+
+test desired-worst-first {of two dips the deeper one counts, deeper first} -body {
+    set folder [file join $scratch desired_first]
+    make_desired $folder dips {{4600 5700 14.0} {6000 7100 22.0}}
+    lassign [synth::run_post $script -desired -release 2.0 $folder] code output
+    list $code [synth::figure $output switch_cancel_db] [synth::figure $output change_cost_db]
+} -result {0 14.00 26.00}
+
+test desired-worst-last {of two dips the deeper one counts, deeper last, options swapped} -body {
+    set folder [file join $scratch desired_last]
+    make_desired $folder dips {{4600 5700 22.0} {6000 7100 14.0}}
+    lassign [synth::run_post $script -release 2.0 -desired $folder] code output
+    list $code [synth::figure $output switch_cancel_db] [synth::figure $output change_cost_db]
+} -result {0 14.00 26.00}
+
+# ready at 1.0 us for this measure, 0.4 us later than for the plain one
+test desired-not-ready {a core that settles after 1.0 us prints no figure} -body {
+    set folder [file join $scratch desired_late]
+    make_desired $folder core_settles 1.2e-6
+    lassign [synth::run_post $script -desired -release 2.0 $folder] code output
+    list $code [synth::figure $output cancel_db] [string match *not\ settled* $output]
+} -result {1 {} 1}
+
+test desired-short {a record that ends before the last window fails} -body {
+    lassign [synth::run_post $script -desired -release 2.0 $good] code output
+    list $code [synth::figure $output cancel_db] [string match *outside\ the\ record* $output]
+} -result {1 {} 1}
+
+test desired-missing {a missing record fails} -body {
+    set folder [file join $scratch desired_empty]
+    file mkdir $folder
+    lassign [synth::run_post $script -desired -release 2.0 $folder] code output
+    list $code [string match *cannot\ read* $output]
+} -result {1 1}
+
+test desired-garbled {a garbled record fails} -body {
+    set folder [file join $scratch desired_garbled]
+    file mkdir $folder
+    set handle [open [file join $folder slice.dat] w]
+    puts $handle "time outd wi wq vcore vwcm power gate"
+    puts $handle "0 0 0 0 0 2.2 0.01 0"
+    puts $handle "1e-9 0.1 0 0 0.14 2.2 0.01"
+    close $handle
+    lassign [synth::run_post $script -desired -release 2.0 $folder] code output
+    list $code [synth::figure $output cancel_db] [string match *fields* $output]
+} -result {1 {} 1}
+
+test desired-with-track {the two measures exclude each other} -body {
+    lassign [synth::run_post $script -desired -track -release 2.0 $desired_folder] code output
+    list $code [synth::figure $output cancel_db]
+} -result {2 {}}
 
 # A tracking-range record: weights approach their final values with time
 # constants tau_i and tau_q, the residual falls by cancel dB with tau.

@@ -63,6 +63,29 @@ test window-mean {the mean of a tone over whole cycles is its offset} -body {
     format %.4f [waves::window_mean $times $values 0.2e-6 0.6e-6]
 } -result 0.2500
 
+test sliding-one-cycle {windows are one cycle long by default, and those before the record are left out} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    set track [waves::sliding_amplitude $times [synth::tone $times 0.3 5e6 0.7] 5e6 0 0.4e-6 0.1e-6]
+    set result {}
+    foreach pair $track {
+        lassign $pair end amplitude
+        lappend result [format "%.1f %.4f" [expr {1e6 * $end}] $amplitude]
+    }
+    set result
+} -result {{0.2 0.3000} {0.3 0.3000} {0.4 0.3000}}
+
+# A 4 MHz tone leaks into a single 5 MHz cycle, but not into 1 us
+test sliding-length {1 us windows separate a 5 MHz tone from a 4 MHz one} -body {
+    set times [synth::times 0 2e-6 1e-9]
+    set values [synth::add [synth::tone $times 0.3 5e6 0.7] [synth::tone $times 0.2 4e6 1.9]]
+    set long {}
+    foreach pair [waves::sliding_amplitude $times $values 5e6 1.0e-6 1.4e-6 0.2e-6 1e-6] {
+        lappend long [format %.4f [lindex $pair 1]]
+    }
+    set short [lindex [waves::sliding_amplitude $times $values 5e6 1.0e-6 1.4e-6 0.2e-6] 0 1]
+    list $long [expr {abs($short - 0.3) > 0.01}]
+} -result {{0.3000 0.3000} 1}
+
 # settling: an amplitude that falls to its final value as 1 + 10 exp(-t/tau)
 # leaves the 1 dB band for the last time at tau ln(10 / (10^(1/20) - 1))
 test settle-from-above {settling from above} -body {
