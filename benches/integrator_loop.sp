@@ -28,7 +28,7 @@ iinjp 0 outp dc 0 ac {iinj}
 iinjn 0 outn dc 0 ac {iinj*polarity}
 vfast fast 0 {vdd*range}
 vclear clear 0 0
-xnetwork vdd 0 inp inn outp outn vgp vgn fast clear kilnull_integrator_network
+xnetwork vdd 0 inp inn outp outn vgp vgn fast clear ibint kilnull_integrator_network
 
 * The capacitive feedback leaves the differential DC point open, so 100 MOhm
 * from each output to its virtual ground fixes it. Its pole near 1.6 kHz is

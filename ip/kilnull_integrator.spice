@@ -2,7 +2,7 @@
 
 .subckt kilnull_integrator vdd vss inp inn outp outn vwcm fast clear ibias
 xota vdd vss vgp vgn outp outn outp outn vwcm ibias kilnull_integrator_ota
-xnetwork vdd vss inp inn outp outn vgp vgn fast clear kilnull_integrator_network
+xnetwork vdd vss inp inn outp outn vgp vgn fast clear ibias kilnull_integrator_network
 
 * wire load between the two cells, estimated
 c1 outp vss 5f

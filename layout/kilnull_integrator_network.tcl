@@ -7,7 +7,9 @@ set output build/layout/$cell.gds
 # mirrored above, with its own channel between them, and the range and clear
 # switches continue the NMOS row to the right. The second channel runs above
 # them through the gap between the two rows of the capacitor array, and the
-# resistors stand on it at the left. M2 and M3 are used as in the correlator,
+# resistors stand on it at the left. The annealing path takes the free corner
+# left of the array, with a third channel above its devices and its capacitor
+# below the vss rail. M2 and M3 are used as in the correlator,
 # M4 carries vertical stubs, M5 and TopMetal1 are the capacitor plates, and
 # TopMetal2 joins the top plates. Every M2, M3 and M4 shape drawn here is
 # recorded with its net, and the script stops on any two nets closer than
@@ -66,12 +68,25 @@ proc railstack {net x y} {
     cut via4 $net $x $y
 }
 
+# top end of an rppd segment, jogged on M3 to an M4 drop beside it
+proc topend {net x l out ytrack} {
+    global resbottom
+    set yp [expr {$resbottom + $l + 0.24}]
+    rect m2 $net [expr {$x - 0.18}] [expr {$yp - 0.185}] [expr {$x + 0.18}] [expr {$yp + 0.3}]
+    cut via2 $net $x $yp
+    set xd [expr {$x + $out}]
+    rect m3 $net [expr {min($x, $xd) - 0.25}] [expr {$yp - 0.15}] [expr {max($x, $xd) + 0.25}] [expr {$yp + 0.15}]
+    cut via3 $net $xd $yp
+    drop $net $xd $yp $ytrack
+}
+
 load $cell
 
 # logic and switches
 
 # Slots 4.4 um apart: an NMOS below and a PMOS above in each logic slot, the
-# NMOS switches alone in the slots to the right.
+# NMOS switches alone in the slots to the right, then the annealing switches
+# with their PMOS pull-up between them.
 set ringn 2.0
 set ringp 21.5
 proc slot {k} { return [expr {2.0 + 4.4 * $k}] }
@@ -112,14 +127,16 @@ set gates {
     xm22 15 bankp vgp trackon 1.2 xm23 16 bankn vgn trackon 1.2
     xm24 17 bankp vcm faston 1.2 xm25 18 bankn vcm faston 1.2
     xm26 19 outp outn clearb 1.2 xm28 20 vgp vgn clearb 1.2
+    xm70 21 yp hp trackon 1.2 xm71 22 yn hn trackon 1.2
+    xm74 21.5 anneal vdd fastd 0.6
 }
-set pmos {xm2 xm4 xm6 xm8 xm50 xm51 xm59 xm61 xm54 xm55 xm63 xm65 xm27}
-set wide {xm50 4 xm51 4 xm54 4 xm55 4 xm27 4}
+set pmos {xm2 xm4 xm6 xm8 xm50 xm51 xm59 xm61 xm54 xm55 xm63 xm65 xm27 xm74}
+set width {xm50 4 xm51 4 xm54 4 xm55 4 xm27 4 xm74 1}
 foreach {name k out supply gate reach} $gates {
     if {$name in $pmos} {
-        set w [expr {[dict exists $wide $name] ? [dict get $wide $name] : 2}]
+        set w [expr {[dict exists $width $name] ? [dict get $width $name] : 2}]
         pfet $name $k $w
-    } elseif {$k >= 13} {
+    } elseif {$k >= 13 && $k <= 20} {
         nfet $name $k 2
     } else {
         nfet $name $k 1
@@ -138,7 +155,11 @@ foreach {name k out supply gate reach} $gates {
 set channel1 {fast 7.0 clear 7.6 fastn 8.2 fastb 8.8 clearn 9.4 clearb 10.0 fastnor 10.6 fx 11.2 fastd 11.8 faston 12.4 tracknor 13.0 tx 13.6 trackd 14.2 trackon 14.8}
 # channel 2: resistors, switches and capacitors
 set channel2 {inp 23.4 inn 24.0 ap 24.6 an 25.2 vgp 25.8 vgn 26.4 bankp 27.0 bankn 27.6 vcm 28.2 outp 28.8 outn 29.4 vss 30.0}
-set y [dict create {*}$channel1 {*}$channel2]
+# channel 3: annealing path, above channel 1 right of the PMOS row
+set channel3 {yp 15.4 yn 16.0 hp 16.6 hn 17.2 anneal 17.8}
+# channel 4: bias of the current source, under it
+set channel4 {ibias -3.1}
+set y [dict create {*}$channel1 {*}$channel2 {*}$channel3 {*}$channel4]
 
 foreach {name k out supply gate reach} $gates {
     stub $name $out [colx $name 0] [dict get $y $out]
@@ -177,6 +198,55 @@ segment $zn $zy 1 38
 terminal outp $zp [dict get $y outp]
 terminal outn $zn [dict get $y outn]
 set ztop [expr {$resbottom + 38.24}]
+
+# annealing path
+
+# xr9 and xr10, half segments right of R_z, ends on inp and inn at the bottom
+set xr 108.4
+foreach x [list $xr [expr {$xr + $pitch}]] net {inp inn} top {yp yn} out {-0.7 0.7} {
+    segment $x [expr {$resbottom + 8.02}] 0.5 16.04
+    terminal $net $x [dict get $y $net]
+    topend $top $x 16.04 $out [dict get $y $top]
+}
+
+# xm72 and xm73 continue the NMOS row after the annealing switches
+foreach {name x out supply} {xm72 104.4 hp vgp xm73 111.6 hn vgn} {
+    device $name nmos 0.5 4.5 1 $x [expr {$ringn + 0.84}] 1
+    strap $name $out 0 {0}
+    strap $name $supply 0 {1}
+    gate2 $name anneal {0}
+    ties $name vss -1 {0}
+    stub $name $out [colx $name 0] [dict get $y $out]
+    stub $name $supply [colx $name 1] [dict get $y $supply]
+    gstub $name anneal [fingx $name 0] [dict get $y anneal]
+}
+
+# The current source lies under the switches, below the vss rail and far
+# enough from the NMOS row for the thick gate oxide spacing, so the rail is
+# widened down to its ring ties. Its drain rises between slots 19 and 20.
+set cs [expr {[slot 19.5] - 14.19}]
+device xm75 nmos 0.5 28 1 $cs -0.8 -1
+strap xm75 vss 0 {0}
+strap xm75 anneal 0 {1}
+gate2 xm75 ibias {0}
+set low [ties xm75 vss -1 {-10 0 10}]
+rect m2 vss [expr {$cs - 15.0}] [expr {$low - 0.225}] [expr {$cs + 15.0}] $railn
+stub xm75 vss [colx xm75 0] $railn rail
+stub xm75 anneal [colx xm75 1] [dict get $y anneal]
+gstub xm75 ibias $cs [dict get $y ibias]
+
+# xc12 below the annealing devices, its bottom plate up to the vss rail and
+# its top plate on TopMetal2 to a stack under xm74's drain
+set cx12 101.5
+set cy12 [expr {$railn + 0.2 - 10.0}]
+capacitor $cx12 $cy12 18.8
+railstack vss $cx12 $railn
+set xa [colx xm74 0]
+set ya [expr {$cy12 + 7.0}]
+platevia $xa $ya
+tm2 [list $xa $ya $xa 3.8]
+topstack anneal $xa 3.8
+drop anneal $xa 3.8 [dict get $y anneal]
 
 # capacitor array, two rows of D B F C B B D, p side above the channel and
 # n side below it (B bank, F fixed to vss, C C_i, D dummy)
@@ -265,18 +335,18 @@ bottomplate vss [expr {$edge + 1.0}] [dict get $y vss] [dict get $y vss]
 railstack vss [expr {$x0 - 2.0}] $railn
 railstack vss [expr {$edge + 3.0}] $railn
 
-foreach {net yt} [concat $channel1 $channel2] {
+foreach {net yt} [concat $channel1 $channel2 $channel3 $channel4] {
     track $net $yt
 }
 
 # supply rails
 rect m2 vss -1.0 [expr {$railn - 0.225}] $railright [expr {$railn + 0.225}]
-rect m2 vdd -1.0 [expr {$railp - 0.225}] [expr {[slot 12] + 2.2}] [expr {$railp + 0.225}]
+rect m2 vdd -1.0 [expr {$railp - 0.225}] [expr {[slot 21.5] + 2.2}] [expr {$railp + 0.225}]
 
 # ports
 pin vdd m2 0 $railp
 pin vss m2 0 $railn
-foreach net {fast clear inp inn vgp vgn outp outn} {
+foreach net {fast clear inp inn vgp vgn outp outn ibias} {
     pin $net m3 [lindex $tracks($net) 0] [dict get $y $net]
 }
 
