@@ -77,6 +77,8 @@ set wr_vecnames
 * rppd), because the bias block has no branch of its own to measure it in.
 save v(xfast.vdd) @n.xfast.xbias.xr1.nr1[ibody] v(xfast.outp) v(xfast.outn) v(xfast.vocm) v(xfast.wip) v(xfast.win) v(xfast.vwcm)
 save v(xslow.vdd) @n.xslow.xbias.xr1.nr1[ibody] v(xslow.outp) v(xslow.outn) v(xslow.vocm) v(xslow.wip) v(xslow.win) v(xslow.vwcm)
+* KLU printed the same figures in a third of the time (Simulation settings).
+option klu
 tran 1n 1.004m 0 0.5u
 
 foreach copy fast slow

@@ -6,7 +6,9 @@ the specification and the plan. They worked concrete cases by hand at the
 worst corner and reported only faults they could show. A second reading of the
 plan and the specification later added two cases (S1 and S2), and a reading
 of the first cut's netlists and sign-off records added cases 12 to 16. Every
-finding below was fixed, and no limit was eased.
+finding of these first reviews was fixed, and no limit was eased. The reviews
+of the signed-off slice and of the annealed range change, at the end, leave
+one row open.
 
 The last column says which run covers each finding and whether that run exists
 in the project now.
@@ -292,3 +294,158 @@ power-up with fast following the supply. By hand, the coupling corner sits at
 the heavier mixer load cost about 5% of loop gain (loop rate near 5.7e6 per
 second against the 4.2e6 floor), and the idle node settles within 0.1 mV of
 the virtual grounds' common mode by the change.
+
+
+Review of the signed-off slice
+------------------------------
+
+The signed-off slice (commit ca36229) was then read beyond the
+specification's benches, and the plan for the work after it was read by a
+reviewer with no part in it. The cases below are numbered as in those two
+readings, with a B in front to keep them apart from the cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B15
+     - A range change with the receiver's own signal present. With a desired
+       tone of 3.2 uA per side at 4 MHz in series with the strong leakage,
+       the fast range notches it, the weights ripple at the 1 MHz offset, and
+       the hard change froze that ripple as a weight error: the lowest 1 us
+       window after the change read 23.12 dB against 65.80 dB before it, a
+       cost of 42.69 dB (slice_desired at tt, network as at ca36229, without
+       mismatch). The specification's range-change rows pass because their
+       benches carry no desired signal.
+     - serious
+     - The range change anneals (Design failures, section Slice). The
+       project's row range_change_desired (at most 10 dB of cost at every
+       corner) is not met. In the sign-off run of commit 3a4ea3a the change
+       costs 20.02, 15.74 and 21.87 dB at tt, ss_cold and ff_hot (lowest
+       windows of 45.35, 47.65 and 42.65 dB after it), and the row stays in
+       signoff/pending after three recorded attempts.
+     - slice_desired at every corner, row range_change_desired, and the
+       plain slice's change_cost_db printed beside it. Exist.
+   * - B16
+     - CI time. A clean-clone run took 187 CPU-minutes, so a 2-core machine
+       would need about 95 of its 120 minutes before anything was added.
+     - serious
+     - The slice decks run with KLU and a 2 ns step limit, which cut their
+       CPU time by 35% with every figure of the mismatch samples within
+       0.18 dB and 0.14 us (Simulation settings). @CI_TIME@
+     - the clean-clone run recorded in the README, and each bench's CPU
+       time in Simulation settings. Exist.
+   * - B18
+     - The range change also froze a 5 MHz weight ripple of 0.3 to 0.45 mV
+       in the mismatch samples (the followers' offset, chopped by the
+       mixer), beside the 0.75 of the OTA's offset from the shared idle node.
+     - minor
+     - After the join the loop still runs at the fast rate, so what the
+       edge leaves is removed at that rate. In the sign-off run of commit
+       3a4ea3a weight_step_mv read 0.03 to 0.17 mV in the mismatch samples
+       (0.07 to 0.98 mV before), and the plain slice's change_cost_db 1.2
+       to 1.7 dB with mismatch and 3.5 to 3.9 dB without.
+     - slice and slice_weak, weight_step_mv and change_cost_db beside
+       switch_cancel_db. Exist.
+   * - B21
+     - The 180 CPU-minute ceiling was already exceeded, and the work beyond
+       the specification adds to every run.
+     - serious
+     - As B16. Solver settings were changed only after a comparison at every
+       corner with the samples.
+     - as B16. Exists.
+   * - B23
+     - The settling budget was sized for a 54 dB null, while the runs
+       without mismatch reach 65 to 67 dB, where the 1 dB band is a few
+       microvolts and numerically fragile.
+     - minor
+     - The settle row is judged on the mismatch samples, as the
+       specification asks. In the solver comparison the samples' settling
+       moved by 0.1 us at most, while the run without mismatch at tt moved
+       from 1.27 to 1.88 us (Simulation settings).
+     - settle row with samples. Exists.
+   * - B26
+     - A desired-tone source with 2 kOhm of its own per side would double the
+       source resistance, halve the leakage and change the TIA's noise gain.
+     - minor
+     - The desired tone's voltage source is in series inside the leakage's
+       Thevenin source, so slice_desired's uncancelled level (618.18 mV at
+       tt) equals the slice bench's (618.17 mV).
+     - slice_desired, uncancelled_mv. Exists.
+
+Review of the annealed range change
+-----------------------------------
+
+The fix for B15 changes the integrator's architecture, so a reviewer with no
+part in it read the proposal with the specification and the plan before it
+was built. Having no netlist, it built the new path from the proposal's text
+on copies of the extracted network and ran it at the three corners without
+mismatch, beside a linear model of the loop with the same 1 us windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The anneal outlasts every record. The anneal node reached 1.5 V 6.2,
+       8.2 and 4.7 us after the change at tt, ss_cold and ff_hot, while slice
+       and slice_weak stop 1.8 us after it and the first slice_desired
+       stopped 4 us after it, where the linear model puts the worst window
+       5 to 6.4 us after the change.
+     - serious
+     - slice_desired tracks for 9 us after the change and ends at 13.4 us.
+       slice and slice_weak keep their records and read the first 1.8 us of
+       the anneal.
+     - slice_desired at every corner. Exists.
+   * - A2
+     - Nothing watched the end of the anneal. A current source that never
+       runs leaves the path joined and the loop at the fast rate after
+       every change, and the slice rows would read better, not worse.
+     - serious
+     - The integrator configuration's bench integrator_anneal changes range
+       at 1.2 us and reads the rate 10 us later, held to 9 to 12 by the row
+       anneal_rc_ratio. The planted fault anneal_bias_on_ground (the
+       network's bias pin on vss in the joining netlist) drops it to 1.09
+       to 1.29.
+     - anneal_rc_ratio at every corner and the fault. Exist.
+   * - A3
+     - benches/integrator_loop.sp places the network with ten pins, so with
+       the new bias pin every run would stop and the integrator margin rows
+       would print nothing.
+     - serious
+     - The bench connects the pin.
+     - integrator_pm_dm and integrator_pm_cm. Exist.
+   * - A4
+     - The join was not constant-RC: the switch that makes up most of the
+       new path measured 41 to 45 kOhm while R_i moved from 178 to 213 kOhm,
+       so the rate stepped to 0.87 to 1.04 of the fast rate at the edge.
+     - minor
+     - The path was centred at tt (half a resistor segment and a 0.5/4.5 um
+       switch, 54 kOhm). The linear model gave at most 1.5 dB for the spread.
+     - slice_desired at every corner. Exists.
+   * - A5
+     - The current source mirrors 1/56 of the OTA's bias, not 1/28, and
+       measured 150, 104 and 213 nA, so the anneal takes about 6.2, 8.2 and
+       5 us rather than the proposal's 5, 6.4 and 3.8 us.
+     - minor
+     - Records were sized from the measured times, and the netlist says 1/56.
+     - slice_desired and integrator_anneal. Exist.
+
+The reviewer's runs also showed the current source holding its current
+within 2% over the ramp, the anneal node at or below 34 mV with fast low and
+at vdd with fast high through power-up and clear, a weight step at the edge
+of 63 uV against 59 uV for the hard change (tt), the new path leaving vcm
+alone and drawing at most about 5 uA from a follower, and 80.7 degrees of
+differential and 69.6 degrees of common-mode margin in the joined state at
+ff_hot and 85 C. The loop benches at the other corners, slice transients and
+mismatch samples were not part of that reading.

@@ -183,6 +183,56 @@ Per-side idle taps made a slow settling tail (tt)
   into the weights (ringing_pct 0.74 to 0.87). Both were dropped for the
   shared tap, whose bank currents cancel on the one node.
 
+Range change froze a desired tone's ripple (slice_desired, tt)
+  A receiver's own signal 1 MHz from the leakage sits inside the fast
+  range's notch, so the weights follow it (the Q weight by about 18 mV of
+  1 MHz ripple). The hard change kept the integrator's charge, so tracking
+  started from whatever instant of that ripple it met and removed the error
+  only at the tracking rate. In slice_desired at tt (network as at ca36229,
+  without mismatch) the lowest 1 us window after the change read 23.12 dB
+  against 65.80 dB before it, and 4 us later 45.0 dB. The change now anneals.
+  At the edge a third input path (half a segment of R_i and two switches,
+  54 kOhm) joins together with the bank, so the input resistance falls to
+  R_i/4 as the capacitance rises to 4 C_i, R C does not move and nothing is
+  frozen. The path's last switch is then turned off by its gate, which a
+  1/56 copy of the OTA's bias discharges from 0.5 pF at about 0.3 V/us, so
+  the rate falls to the tracking rate over about 6 us at tt.
+
+Annealed change still costs about 20 dB (three attempts, slice_desired, tt)
+  The project's row asks for a cost of at most 10 dB. The attempts, each a
+  slice_desired run at tt without mismatch with the correlator and OTA
+  extracted:
+
+  1. A whole segment of R_i and a 0.5/4 um switch, anneal of about 6 us,
+     network from its schematic: 22.86 dB.
+  2. The same with 1.06 pF on the anneal node, anneal of about 12 us, record
+     to 19.4 us: 15.85 dB.
+  3. Half a segment and a 0.5/4.9 um switch, so the switch is a larger part
+     of the path and it fades more linearly: 22.26 dB. Centred at tt with a
+     0.5/4.5 um switch and drawn, this is the design, at 20.02 dB (15.74
+     and 21.87 dB at ss_cold and ff_hot, sign-off run of commit 3a4ea3a).
+
+  The cost falls roughly as the inverse of the anneal's length, and a linear
+  model of the loop read with the same windows says the same. While the
+  notch narrows, the desired tone at the output rises by about 1.7 dB (from
+  1.1 dB of loss in the fast range to 0.5 dB of gain at the end) and the
+  weights' 1 MHz ripple shrinks, and a 1 us rectangular window reads a tone
+  whose level moves within it partly as 5 MHz. 10 dB would need an anneal
+  of about 24 us, with slice_desired records near 30 us at every corner, so
+  the row stays in signoff/pending with its best figure.
+
+Mismatch samples moved when the network grew (every corner)
+  After the annealing path was added, the fast-range cancellation of the
+  mismatch samples read 41.5 to 49.7 dB for the strong tone and 20.5 to
+  30.3 dB for the weak one, against 45.3 to 58.3 and 25.5 to 38.0 dB before,
+  while the runs without mismatch kept 64.9 to 66.2 dB. The fast range does
+  not see the path, whose join switch is open there. The new devices take
+  their own draws from the fixed seeds, so the devices after them, the
+  integrators among them, now get other draws. With the same draws and the
+  path's join switches held open, a schematic run gave the same fast-range
+  cancellation (41.92 dB, tt sample 2, with and without the path). The
+  rows keep margins of 16.5 and 8.5 dB.
+
 Layout
 ------
 
@@ -318,6 +368,18 @@ Release at 1.8 us lengthened fast-range settling (tt, ss_cold)
   slower than the bias core, most likely the followers' coupling and the
   integrators' common-mode tap, is still settling at 1.8 us. The release stays
   at 3.0 us.
+
+KLU with a 2 ns step stopped on the schematic (tt)
+  Two slice runs at tt with every cell from its schematic, as `signoff sim
+  --schematic` gives them, stopped with "timestep too small" at the
+  reference input refip once the slice decks used KLU and the 2 ns step
+  limit together (one of the nominal runs and one of three samples in each
+  of two copies). With either setting alone the nominal run completed. The
+  sign-off configuration simulates the drawn cells from their merged
+  extraction, where all 65 slice runs with both settings completed (the 27
+  of the solver comparison, 36 in the sign-off run of commit 3a4ea3a with
+  its faults and the model bench, and two at tt), so the decks keep both.
+  A schematic run of the slice decks should drop one of them.
 
 Model characterisation
 ----------------------

@@ -27,7 +27,10 @@ g1 and g3 are interpolated linearly in a table against the differential
 weight. Because the correlator multiplies by a true square wave, the VGA's
 third-harmonic current reaches the weights through the square wave's third
 harmonic, weighted by 1/3, as it does on transistors. Clear holds both weights
-at exactly zero, and a range change keeps them. The model stops with an error
+at exactly zero, and a range change keeps them. The model changes its rate at
+once, where the circuit anneals for about 6 us after a change to tracking, so
+the model's records after a change are not the circuit's (slice_desired
+carries those). The model stops with an error
 on any unknown control input and on any value that is not finite.
 
 Characterisation

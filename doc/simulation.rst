@@ -3,8 +3,10 @@ Simulation settings
 
 Every run uses gear integration with a relative tolerance of 1e-4, from the
 [spice] options of the sign-off configurations. The slice decks (slice,
-slice_weak and slice_track) lower it to 1e-3 in their control block, because
-they dominate the sign-off run and their figures do not move with it.
+slice_weak, slice_track, slice_desired and the model bench's own slice run)
+lower it to 1e-3 and add KLU and a 2 ns step limit in their control block
+(benches/slice_control.inc), because they dominate the sign-off run and the
+figures of their mismatch samples do not move with these settings.
 
 The comparison below was run on the slice bench at tt with two mismatch
 samples, the correlator and the integrator simulated from their extracted and
@@ -55,6 +57,62 @@ on the two decks that signoff wrote, run side by side on a loaded machine).
 The vga and noise benches, which resolve small distortion and noise, keep
 1e-4. So do the loop and start-up benches, which are short.
 
+KLU and the 2 ns step limit
+---------------------------
+
+The two settings were compared on the slice decks at every corner with the
+three mismatch samples, on the netlists of commit ca36229 (correlator and
+integrator extracted and merged), once as they stood and once with both
+settings: `signoff sim signoff/kilnull.toml slice slice_weak slice_track
+--samples 3 -j 3` in two clones side by side, 27 runs each. The table gives
+the largest change of each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Figure
+     - 21 mismatch samples
+     - 9 runs without mismatch
+   * - cancel_db
+     - +0.18 dB (slice_weak, ff_hot sample 2, 32.96 to 33.14 dB)
+     - -0.84 dB (slice, tt, 66.59 to 65.75 dB)
+   * - switch_cancel_db
+     - +0.16 dB (slice_weak, ff_hot sample 2)
+     - -0.39 dB (slice, tt, 59.60 to 59.21 dB)
+   * - track_cancel_db
+     - +0.15 dB (slice_weak, ff_hot sample 2)
+     - -0.35 dB (slice, tt, 64.01 to 63.66 dB)
+   * - settle_us
+     - +0.14 us (slice_weak, ss_cold sample 3, 1.42 to 1.56 us); slice's
+       own samples, which the settle row judges, moved by 0.10 us at most
+       and their worst stayed at 1.28 us
+     - +0.61 us (slice, tt, 1.27 to 1.88 us)
+   * - weight_step_mv
+     - 0.007 mV
+     - 0.006 mV
+   * - half_travel_us, ringing_pct, power_mw
+     - 0.01 us, 0.01 %, 0.002 mW
+     - 0.01 us, 0.01 %, 0.002 mW
+
+Every row keeps its verdict and its worst figure within 0.2 dB. The runs
+without mismatch move more, because their final residual sits near -66 dB,
+where 1 dB is a few microvolts and the settling time depends on where that
+band is first entered for good. No row judges settling on those runs. The 27
+runs took 5260 s of CPU time as they stood and 3423 s with both settings, 35%
+less.
+
+KLU in the startup bench
+------------------------
+
+The startup bench solves two copies of the self-biased blocks over a 1 ms
+ramp. With KLU its nine mismatch runs (three corners, three samples) printed
+the same start_us, core_ua, tia_cm_error_mv and integrator_cm_error_mv as
+without, to the last printed digit but for core_ua at ss_cold, which moved by
+0.0001 uA, and took 279 s of CPU time against 850 s in the sign-off run of
+commit 3a4ea3a (`signoff sim signoff/kilnull.toml startup --samples 3`, run
+beside other work, so the ratio is approximate).
+
 Record lengths
 --------------
 
@@ -81,13 +139,22 @@ the clean-clone .ci/run of commit 387cb5f).
 The readiness check moves with the release in both (1.2 us), and the post
 script takes the release from its -release option.
 
+slice_desired releases clear at 2.0 us and reads the levels before it over
+the 1 us window from 1.0 us, so the readiness check moves to 1.0 us. The fast
+range runs 2.4 us to the change at 4.4 us, as in slice_weak, and tracking
+runs 9 us to 13.4 us, because the anneal after the change lasts about 6, 8
+and 5 us at tt, ss_cold and ff_hot (the anneal node at 1.5 V, from the
+design review of the annealed change). slice and slice_weak keep their
+records, so they read the first 1.8 us of the anneal and not the tracking
+range at rest, which slice_track and integrator_anneal read.
+
 The model bench's decks that start from an operating point use KLU, because
 ngspice's default solver factors those circuits about ten times slower after
 gmin stepping (Design failures, section Model characterisation). The
 integrator and integrator_loop benches use it too: at tt the integrator bench
 ran in 41 s instead of 124 s and one integrator_loop run in 50 s instead of
-71 s of CPU time, with every printed figure the same. The slice decks, which
-start from a supply ramp, ran only about 6% faster with KLU (170 against 181 s
-of wall time for one tt run beside others) and moved the cancellation without
-mismatch by 0.2 dB, so they keep the default solver, as does tia_loop, which
-gained nothing.
+71 s of CPU time, with every printed figure the same, and so does
+integrator_anneal. A first trial of KLU alone on one slice run at tt gained
+only about 6% (170 against 181 s of wall time beside other runs); with the
+2 ns step limit the slice decks now gain 35% (section KLU and the 2 ns step
+limit). tia_loop gained nothing and keeps the default solver.

@@ -1,6 +1,6 @@
 # kilnull
 
-kilnull is a baseband self-interference canceller slice for IHP SG13G2 full-duplex receivers. It is one receive path of an analog sign-data LMS canceller, and it nulls transmitter leakage at the receiver's baseband summing node. Two Gilbert-cell VGAs weight the I and Q reference tones and inject their currents into the virtual ground of a fully differential TIA, where the leakage arrives through the receiver's source resistance. The TIA output is the residual. Each weight is held on an OTA-C integrator driven by a chopper correlator: a limiter squares the reference, the square wave drives a passive mixer, and the residual reaches the mixer through a coupling capacitor and a source follower. The residual is therefore multiplied by the sign of its reference, and each integrator moves its weight until the residual has no component in phase with that reference.
+kilnull is a baseband self-interference canceller slice for IHP SG13G2 full-duplex receivers. It is one receive path of an analog sign-data LMS canceller, and it nulls transmitter leakage at the receiver's baseband summing node. Two Gilbert-cell VGAs weight the I and Q reference tones and inject their currents into the virtual ground of a fully differential TIA, where the leakage arrives through the receiver's source resistance. The TIA output is the residual. Each weight is held on an OTA-C integrator driven by a chopper correlator: a limiter squares the reference, the square wave drives a passive mixer, and the residual reaches the mixer through a coupling capacitor and a source follower. The residual is therefore multiplied by the sign of its reference, and each integrator moves its weight until the residual has no component in phase with that reference. The fast pin selects fast acquisition or slow tracking. A change to tracking anneals: the rate falls to the tracking rate over about 6 us, so the ripple that the receiver's own signal puts on the weights in the fast range is not frozen into a weight error.
 
 The circuit is hand-written SPICE on sg13_hv devices at 3.3 V, with the kit's rppd, rsil and cap_cmim.
 
@@ -116,7 +116,7 @@ The source driving rxp and rxn may have any resistance from 2 kOhm per side to o
 | kilnull_tia | ip/kilnull_tia.spice | two-stage Miller op amp, rsil feedback of 10 kOhm per side with 0.15 pF, resistive common-mode sensing |
 | kilnull_correlator | ip/kilnull_correlator.spice | two-stage limiter, CMOS gate drivers, AC-coupled NMOS source followers biased from V_ocm, double-balanced passive NMOS mixer; drawn in layout/kilnull_correlator.tcl |
 | kilnull_integrator_ota | ip/kilnull_integrator_ota.spice | folded-cascode OTA with CMFB; drawn in layout/kilnull_integrator_ota.tcl |
-| kilnull_integrator_network | ip/kilnull_integrator_network.spice | rppd R_i, cap_cmim C_i with R_z, tracking bank on the inputs' common mode, break-before-make range phases, clear switches; drawn in layout/kilnull_integrator_network.tcl |
+| kilnull_integrator_network | ip/kilnull_integrator_network.spice | rppd R_i, cap_cmim C_i with R_z, tracking bank on the inputs' common mode, break-before-make range phases, annealing path (joins with the bank at R_i/4, then fades under a current-source ramp), clear switches; drawn in layout/kilnull_integrator_network.tcl |
 
 The integrator is two cells so that integrator_loop can break the OTA's loops between them. ip/kilnull_integrator.spice joins them as kilnull_integrator, and ip/kilnull_slice.spice is the top level. Neither is a cell of its own; the benches include them.
 
@@ -127,7 +127,8 @@ The integrator is two cells so that integrator_loop can break the OTA's loops be
 | corners | tt at 3.3 V and 27 C, ss_cold at 3.0 V and -40 C, ff_hot at 3.6 V and 85 C |
 | reference tones | 5 MHz, 400 mVppd, 1.5 V common mode, through 500 Ohm per side |
 | leakage | floating Thevenin source between rxp and rxn, 2 kOhm per side, 30 degrees from I, 32 uA per side (strong) or 3.2 uA (weak) |
-| supply and controls | ramp of 0.2 us; slice: clear high until 3.0 us, fast range until 5.4 us, tracking until 7.2 us; slice_weak: the same 1.2 us earlier (release at 1.8 us, end at 6.0 us); slice_track: tracking from the release at 1.8 us until 7.8 us |
+| desired tone | slice_desired only: 3.2 uA per side at 4 MHz, its voltage in series with the leakage's inside the same 2 kOhm per side |
+| supply and controls | ramp of 0.2 us; slice: clear high until 3.0 us, fast range until 5.4 us, tracking until 7.2 us; slice_weak: the same 1.2 us earlier (release at 1.8 us, end at 6.0 us); slice_track: tracking from the release at 1.8 us until 6.8 us; slice_desired: release at 2.0 us, fast range until 4.4 us, tracking until 13.4 us |
 | outputs | 0.3 pF per side |
 | controls | 1 ns edges through 100 Ohm |
 
