@@ -5,7 +5,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(outp) v(outn) v(xdut.wip) v(xdut.win) v(xdut.wqp) v(xdut.wqn) v(xdut.xbias.ns) v(xdut.vwcm) v(xdut.xcor_i.chop)
 * A relative tolerance of 1e-3, KLU and a 2 ns step limit moved no figure of
-* the mismatch samples by more than 0.15 dB (Simulation settings), and the
+* the mismatch samples by more than 0.2 dB (Simulation settings), and the
 * three together take the run to about 40% of its time at the defaults.
 option reltol=1e-3
 option klu
