@@ -70,8 +70,12 @@ sweeps:
 	tclsh model/sweeps.tcl
 
 # what CI runs
-# The tests and the configurations run side by side, so the short runs fill
-# the cores that the slice configuration leaves idle.
+# The tests and the configurations run side by side. The slice configuration
+# takes all cores but one and the drawn blocks' configurations one each,
+# because runs beyond the core count each took up to a fifth more CPU time.
+CORES := $(shell nproc)
+SLICE_JOBS := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+
 check:
 	$(MAKE) -j3 merged
 	@status=0; \
@@ -79,7 +83,8 @@ check:
 	{ tclsh tests/run.tcl >build/check/tests.log 2>&1; echo $$? >build/check/tests.status; } & \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		{ $(SIGNOFF) run $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; } & \
+		jobs=$$([ $$name = kilnull ] && echo $(SLICE_JOBS) || echo 1); \
+		{ $(SIGNOFF) run -j $$jobs $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; } & \
 	done; \
 	wait; \
 	echo "== tests"; \
