@@ -72,7 +72,7 @@ sweeps:
 # what CI runs
 # The tests and the configurations run side by side. The slice configuration
 # takes all cores but one and the drawn blocks' configurations one each,
-# because runs beyond the core count each took up to a fifth more CPU time.
+# because three times as many runs as cores took a quarter more CPU time.
 CORES := $(shell nproc)
 SLICE_JOBS := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 

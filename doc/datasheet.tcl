@@ -741,7 +741,9 @@ zero. With fast high the integrators run in the fast range, which is used for
 acquisition. With fast low they switch in larger capacitor and resistor values
 and the loop tracks at a much lower rate. A change of range must keep what the
 fast range acquired, and the rows under Tracking range and range change check
-this.
+this. A change to tracking anneals: the rate falls to the tracking rate over
+several microseconds, so that the ripple which a desired signal puts on the
+weights in the fast range is not frozen into a weight error.
 
 The correlator and the integrator's two cells (kilnull_integrator_ota and
 kilnull_integrator_network) are drawn in Magic and simulated from their
@@ -766,13 +768,24 @@ set track [deck_timing [lindex [plot_run slice_track] 0]]
 if {[dict get $track fast_on] != 0} {
     fail "the slice_track deck does not hold fast low"
 }
+set desired_folder [lindex [plot_run slice_desired] 0]
+set desired [deck_timing $desired_folder]
+lassign [read_deck [file join $desired_folder run.sp]] desired_elements desired_params
+if {![dict exists $desired_params desired_ua]} {
+    fail "the slice_desired deck sets no desired_ua"
+}
+set desired_ua [spice_value [dict get $desired_params desired_ua] $desired_params]
 lappend document [format {The slice testbenches drive the slice as below. The values are read from the
 slice bench's deck as it ran at tt. The weak-tone bench (slice_weak) has %g uA
 of leakage, releases clear at %g us, ends the fast range at %g us and the
 record at %g us. The tracking bench (slice_track) holds fast low throughout,
-releases clear at %g us and ends at %g us.
+releases clear at %g us and ends at %g us. The desired-tone bench
+(slice_desired) adds a tone of %g uA per side at 4 MHz in series with the
+leakage, releases clear at %g us, ends the fast range at %g us and the record
+at %g us.
 } [dict get $weak leak_ua] [expr {[dict get $weak release] * 1e6}] [expr {[dict get $weak fast_end] * 1e6}] \
-    [expr {[dict get $weak stop] * 1e6}] [expr {[dict get $track release] * 1e6}] [expr {[dict get $track stop] * 1e6}]]
+    [expr {[dict get $weak stop] * 1e6}] [expr {[dict get $track release] * 1e6}] [expr {[dict get $track stop] * 1e6}] \
+    $desired_ua [expr {[dict get $desired release] * 1e6}] [expr {[dict get $desired fast_end] * 1e6}] [expr {[dict get $desired stop] * 1e6}]]
 lappend document [list_table {30 70} {Condition Value} $conditions]
 lappend document "
 Results

@@ -337,7 +337,10 @@ readings, with a B in front to keep them apart from the cases above.
      - serious
      - The slice decks run with KLU and a 2 ns step limit, which cut their
        CPU time by 35% with every figure of the mismatch samples within
-       0.18 dB and 0.14 us (Simulation settings). @CI_TIME@
+       0.18 dB and 0.14 us (Simulation settings). The startup bench runs
+       with KLU, and `make check` no longer starts three times as many runs
+       as there are cores. The clean-clone run of commit b0d4756 took 24.8
+       minutes and 154.6 CPU-minutes.
      - the clean-clone run recorded in the README, and each bench's CPU
        time in Simulation settings. Exist.
    * - B18

@@ -158,3 +158,98 @@ integrator_anneal. A first trial of KLU alone on one slice run at tt gained
 only about 6% (170 against 181 s of wall time beside other runs); with the
 2 ns step limit the slice decks now gain 35% (section KLU and the 2 ns step
 limit). tia_loop gained nothing and keeps the default solver.
+
+CPU time of each bench
+----------------------
+
+The table gives each bench's and each planted fault's CPU time in the
+clean-clone .ci/run of commit b0d4756 (154.6 CPU-minutes by GNU time, 24.8
+minutes on 8 cores). It was read from /proc while that run ran, by adding up
+the CPU time of every simulator, post script and model process by the run
+folder that it worked in, so a process shorter than the half-second poll is
+missed. The table adds up to 151.1 minutes. The tests and signoff's own
+processes took about 1.2 more, and the rest of the 154.6, about 2.3 minutes,
+went to DRC, LVS, the extraction of the drawn cells and what the poll missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 10 20
+
+   * - Configuration
+     - Bench or planted fault
+     - Runs
+     - CPU minutes
+   * - kilnull
+     - slice
+     - 12
+     - 32.7
+   * - kilnull
+     - model
+     - 3
+     - 21.8
+   * - kilnull
+     - slice_weak
+     - 9
+     - 18.7
+   * - kilnull
+     - fault range_switch_wrong_phase (model)
+     - 3
+     - 16.2
+   * - kilnull
+     - slice_desired
+     - 3
+     - 9.5
+   * - kilnull
+     - vga
+     - 12
+     - 9.4
+   * - kilnull
+     - integrator_loop
+     - 9
+     - 7.0
+   * - kilnull
+     - slice_track
+     - 3
+     - 5.9
+   * - kilnull
+     - fault fast_pin_tied_high (slice_track)
+     - 3
+     - 5.8
+   * - kilnull
+     - tia_loop
+     - 9
+     - 4.5
+   * - kilnull
+     - startup
+     - 9
+     - 4.4
+   * - kilnull
+     - fault startup_gate_wrong_node (startup)
+     - 9
+     - 2.3
+   * - kilnull
+     - noise
+     - 9
+     - 1.8
+   * - kilnull_integrator
+     - fault anneal_bias_on_ground (integrator_anneal)
+     - 3
+     - 3.5
+   * - kilnull_integrator
+     - integrator_anneal
+     - 3
+     - 3.0
+   * - kilnull_integrator
+     - integrator
+     - 3
+     - 2.4
+   * - kilnull_correlator
+     - correlator
+     - 3
+     - 2.2
+
+A clean-clone run of commit b34c86b, with the three configurations each on
+every core, took 193.4 CPU-minutes: the slice bench alone 35.2 minutes
+against 32.7 here, and integrator_loop 11.5 against 7.0, because three times
+as many runs as cores shared the machine. `make check` now gives the slice
+configuration all cores but one and each drawn block's configuration one.

@@ -84,6 +84,8 @@ proc write_run {name lines statuses} {
     write_file [file join $spec slice_weak tt_sample_1 cells.spice] $extracted_cells
     write_file [file join $spec slice_track tt run.sp] [string map {release=3u release=1.8u fast_on=1 fast_on=0} $slice_deck]
     write_file [file join $spec slice_track tt cells.spice] $extracted_cells
+    write_file [file join $spec slice_desired tt run.sp] [string map {leak_ua=32 "leak_ua=32 desired_ua=3.2" release=1.8u release=2u fast_end=4.8u fast_end=4.4u} $slice_deck]
+    write_file [file join $spec slice_desired tt cells.spice] $extracted_cells
     write_file [file join $spec vga tt cells.spice] $schematic_cells
     write_file [file join $scratch $name noise_spec noise_spectrum tt_sample_2 cells.spice] $extracted_cells
     write_file [file join $scratch $name noise_spec noise_spectrum tt_sample_1 cells.spice] $extracted_cells
@@ -164,8 +166,9 @@ test datasheet-netlist-and-pending {netlists from the cells files, pending reaso
     lassign [generate [write_run details $samples $statuses]] code output text
     list $code [cell $text cancel_strong 7] [cell $text vga_im3 7] [cell $text track_ratio 8] \
         [string match "*32 uA per side, 30 degrees from I*" $text] [string match "*high until 1.8 us*" $text] \
-        [string match "*noise_spectrum bench (*) at tt sample 1,*" $text]
-} -result {0 {extracted: correlator} schematic {not measured. Pending: the model is not built yet} 1 1 1}
+        [string match "*noise_spectrum bench (*) at tt sample 1,*" $text] \
+        [string match "*adds a tone of 3.2 uA per side at 4 MHz*releases clear at 2 us, ends the fast range at 4.4 us*" $text]
+} -result {0 {extracted: correlator} schematic {not measured. Pending: the model is not built yet} 1 1 1 1}
 
 test datasheet-missed {a row below its limit is shown as missed} -body {
     set lines [linsert $samples 0 {cancel_strong,ff_hot sample 1,21.5,dB,schematic}]
@@ -199,6 +202,13 @@ test datasheet-no-deck {a run without the slice deck fails} -body {
     file delete [file join $folder spec slice tt run.sp]
     lassign [generate $folder] code output text
     list $code [string match "*cannot read*run.sp*" $output]
+} -result {1 1}
+
+test datasheet-no-desired-tone {a desired-tone deck without its tone fails} -body {
+    set folder [write_run nodesired $samples $statuses]
+    write_file [file join $folder spec slice_desired tt run.sp] $slice_deck
+    lassign [generate $folder] code output text
+    list $code [string match "*slice_desired deck sets no desired_ua*" $output]
 } -result {1 1}
 
 test datasheet-no-sweeps {missing sweeps fail} -body {
