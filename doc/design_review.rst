@@ -378,7 +378,8 @@ readings, with a B in front to keep them apart from the cases above.
      - minor
      - The desired tone's voltage source is in series inside the leakage's
        Thevenin source, so slice_desired's uncancelled level (618.18 mV at
-       tt) equals the slice bench's (618.17 mV).
+       tt) equals the slice bench's (618.17 mV), both in the clean-clone
+       run of commit b0d4756.
      - slice_desired, uncancelled_mv. Exists.
 
 Review of the annealed range change

@@ -221,6 +221,15 @@ Annealed change still costs about 20 dB (three attempts, slice_desired, tt)
   of about 24 us, with slice_desired records near 30 us at every corner, so
   the row stays in signoff/pending with its best figure.
 
+Desired tone lifted during the anneal (slice_desired, every corner)
+  Read window by window, the 4 MHz tone of slice_desired rises while the
+  anneal passes through the intermediate rates, to 1.35, 1.30 and 1.44 dB
+  above its level before the release at tt, ss_cold and ff_hot, about 5 to
+  6 us after the change, and ends 0.53, 0.47 and 0.58 dB above it (clean-clone
+  run of commit b0d4756). With the hard change it ended about 0.5 dB above as
+  well. The loop lifts a tone 1 MHz below the reference instead of notching
+  it at those rates. This was not worked on.
+
 Mismatch samples moved when the network grew (every corner)
   After the annealing path was added, the fast-range cancellation of the
   mismatch samples read 41.5 to 49.7 dB for the strong tone and 20.5 to
@@ -379,7 +388,16 @@ KLU with a 2 ns step stopped on the schematic (tt)
   extraction, where all 65 slice runs with both settings completed (the 27
   of the solver comparison, 36 in the sign-off run of commit 3a4ea3a with
   its faults and the model bench, and two at tt), so the decks keep both.
-  A schematic run of the slice decks should drop one of them.
+  A schematic run of the slice decks should drop one of them. A trial with a
+  4 ns limit stopped the same way on the extraction at tt, so the limit stays
+  at 2 ns.
+
+KLU and a 2 ns step in the correlator deck moved the model (tt)
+  To cut the model bench's time, its correlator deck was tried with the
+  slice decks' KLU and 2 ns step limit. The correlator offset that it reads
+  went from 99.7 to 116.0 uV at tt, and the model's cancellation moved by
+  1.3 dB, so cancel_error_db rose from 0.38 to 1.64 dB against a 2 dB row.
+  The deck keeps its 0.5 ns limit and the default solver.
 
 Model characterisation
 ----------------------
