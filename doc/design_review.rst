@@ -325,7 +325,7 @@ readings, with a B in front to keep them apart from the cases above.
      - serious
      - The range change anneals (Design failures, section Slice). The
        project's row range_change_desired (at most 10 dB of cost at every
-       corner) is not met. In the sign-off run of commit 3a4ea3a the change
+       corner) is not met. In the clean-clone run of commit b0d4756 the change
        costs 20.02, 15.74 and 21.87 dB at tt, ss_cold and ff_hot (lowest
        windows of 45.35, 47.65 and 42.65 dB after it), and the row stays in
        signoff/pending after three recorded attempts.
@@ -349,8 +349,8 @@ readings, with a B in front to keep them apart from the cases above.
        mixer), beside the 0.75 of the OTA's offset from the shared idle node.
      - minor
      - After the join the loop still runs at the fast rate, so what the
-       edge leaves is removed at that rate. In the sign-off run of commit
-       3a4ea3a weight_step_mv read 0.03 to 0.17 mV in the mismatch samples
+       edge leaves is removed at that rate. In the clean-clone run of commit
+       b0d4756 weight_step_mv read 0.03 to 0.17 mV in the mismatch samples
        (0.07 to 0.98 mV before), and the plain slice's change_cost_db 1.2
        to 1.7 dB with mismatch and 3.5 to 3.9 dB without.
      - slice and slice_weak, weight_step_mv and change_cost_db beside

@@ -210,16 +210,18 @@ Annealed change still costs about 20 dB (three attempts, slice_desired, tt)
   3. Half a segment and a 0.5/4.9 um switch, so the switch is a larger part
      of the path and it fades more linearly: 22.26 dB. Centred at tt with a
      0.5/4.5 um switch and drawn, this is the design, at 20.02 dB (15.74
-     and 21.87 dB at ss_cold and ff_hot, sign-off run of commit 3a4ea3a).
+     and 21.87 dB at ss_cold and ff_hot, clean-clone run of commit b0d4756).
 
-  The cost falls roughly as the inverse of the anneal's length, and a linear
-  model of the loop read with the same windows says the same. While the
-  notch narrows, the desired tone at the output rises by about 1.7 dB (from
-  1.1 dB of loss in the fast range to 0.5 dB of gain at the end) and the
-  weights' 1 MHz ripple shrinks, and a 1 us rectangular window reads a tone
-  whose level moves within it partly as 5 MHz. 10 dB would need an anneal
-  of about 24 us, with slice_desired records near 30 us at every corner, so
-  the row stays in signoff/pending with its best figure.
+  The residual that the anneal adds falls roughly as the inverse of the
+  anneal's length, and a linear model of the loop read with the same windows
+  says the same. While the notch narrows, the desired tone at the output
+  rises by about 1.6 dB (from 1.1 dB of loss in the fast range to 0.5 dB of
+  gain at the end) and the weights' 1 MHz ripple shrinks, and a 1 us
+  rectangular window reads a tone whose level moves within it partly as
+  5 MHz. Scaled from attempts 1 and 2, on top of the 3.9 dB that the change
+  costs at tt without a desired tone, 10 dB would need an anneal of about
+  40 us, with slice_desired records near 50 us at every corner, so the row
+  stays in signoff/pending with its best figure.
 
 Desired tone lifted during the anneal (slice_desired, every corner)
   Read window by window, the 4 MHz tone of slice_desired rises while the
