@@ -208,7 +208,8 @@ Annealed change still costs about 20 dB (three attempts, slice_desired, tt)
   2. The same with 1.06 pF on the anneal node, anneal of about 12 us, record
      to 19.4 us: 15.85 dB.
   3. Half a segment and a 0.5/4.9 um switch, so the switch is a larger part
-     of the path and it fades more linearly: 22.26 dB. Centred at tt with a
+     of the path and it fades more linearly, network from its schematic:
+     22.26 dB. Centred at tt with a
      0.5/4.5 um switch and drawn, this is the design, at 20.02 dB (15.74
      and 21.87 dB at ss_cold and ff_hot, clean-clone run of commit b0d4756).
 
@@ -235,8 +236,10 @@ Desired tone lifted during the anneal (slice_desired, every corner)
 Mismatch samples moved when the network grew (every corner)
   After the annealing path was added, the fast-range cancellation of the
   mismatch samples read 41.5 to 49.7 dB for the strong tone and 20.5 to
-  30.3 dB for the weak one, against 45.3 to 58.3 and 25.5 to 38.0 dB before,
-  while the runs without mismatch kept 64.9 to 66.2 dB. The fast range does
+  30.3 dB for the weak one in the clean-clone run of commit b0d4756, against
+  45.3 to 58.3 and 25.5 to 38.1 dB on the netlists of commit ca36229 (the
+  solver comparison of Simulation settings, as committed), while the runs
+  without mismatch kept 64.9 to 66.2 dB. The fast range does
   not see the path, whose join switch is open there. The new devices take
   their own draws from the fixed seeds, so the devices after them, the
   integrators among them, now get other draws. With the same draws and the
@@ -398,8 +401,21 @@ KLU and a 2 ns step in the correlator deck moved the model (tt)
   To cut the model bench's time, its correlator deck was tried with the
   slice decks' KLU and 2 ns step limit. The correlator offset that it reads
   went from 99.7 to 116.0 uV at tt, and the model's cancellation moved by
-  1.3 dB, so cancel_error_db rose from 0.38 to 1.64 dB against a 2 dB row.
+  1.3 dB, so cancel_error_db rose from 0.38 to 1.64 dB against a 2 dB row
+  (`signoff sim signoff/kilnull.toml model` at every corner, against the
+  clean-clone run of commit b34c86b).
   The deck keeps its 0.5 ns limit and the default solver.
+
+CI over its CPU ceiling (clean-clone run of commit b34c86b)
+  With slice_desired and integrator_anneal added, the clean-clone .ci/run
+  took 1917 s and 193.4 CPU-minutes, against a ceiling of 180, although the
+  slice decks had become 35% cheaper. `make check` started the three
+  configurations side by side, each on every core, so three times as many
+  runs as cores shared the machine, and the same benches took about a
+  quarter more CPU time in all (integrator_loop 11.5 CPU-minutes against 7.0,
+  Simulation settings). The slice configuration now runs on all cores but
+  one and each drawn block's configuration on one, and the next clean-clone
+  run (commit b0d4756) took 1491 s and 154.6 CPU-minutes.
 
 Model characterisation
 ----------------------

@@ -58,7 +58,7 @@ Every figure below is from the typical corner (tt, 3.3 V, 27 C). The correlator 
 
 Rows that hold at every corner were also met at ss_cold and ff_hot in the same run, the sign-off run of a clean-clone `.ci/run` of commit b0d4756. It ended with SIGNOFF OPEN for signoff/kilnull.toml, whose one open row (range_change_desired, below) stands in signoff/pending, and with SIGNOFF PASS for the two drawn blocks' configurations. The worst figures there were 41.52 dB strong-tone and 20.52 dB weak-tone cancellation and 1.02 us settling (ss_cold samples), -64.92 dBc IM3 (ss_cold sample), 4.60 pA/rtHz noise (ff_hot sample), 56.43 and 64.02 degrees of TIA margin (ff_hot at -40 C), 76.35 and 58.87 degrees of integrator margin (ff_hot at 85 C), and 65.33 dB for the whole slice through the range change (ss_cold). The model's tracking ratio was 9.36 to 9.49 and its cancellation was within 0.38 to 0.51 dB of the transistors'. With mismatch the cancellation is set by offsets, 41.5 to 49.7 dB. These samples are other draws than those of earlier runs (45 to 58 dB), because the annealing path's new devices take their own draws from the fixed seeds, and with the path held open the same draws gave the same fast-range figure (Design failures, section Slice). Without mismatch the cancellation was 64.87 dB at ss_cold and 65.37 dB at ff_hot. doc/datasheet.rst has every row at every corner, written from the same run.
 
-A change to tracking anneals. At the edge a third input path joins together with the tracking bank, so the input resistance falls to R_i/4 as the capacitance rises to 4 C_i and the loop rate does not move. The path then fades while a small current discharges its switch's gate, and the rate reaches the tracking rate about 6 us later at tt (about 8 us at ss_cold and 5 us at ff_hot). With a desired tone of 3.2 uA per side at 4 MHz beside the strong leakage (slice_desired), the hard change had taken the strong tone's 1 us-window cancellation from 65.80 to 23.12 dB at tt, a cost of 42.69 dB. The annealed change costs 20.02, 15.74 and 21.87 dB at tt, ss_cold and ff_hot, and the lowest window after it stays at 42.65 dB or more. The project's row asks for at most 10 dB, which would take an anneal of about 40 us, so it stands open in signoff/pending after three recorded attempts (Design failures, section Slice, and Design review, sections Review of the signed-off slice and Review of the annealed range change). At the end of the record the desired tone is 0.47 to 0.58 dB louder than before the release, at or just over the 0.5 dB aimed at, and about 5 us into the anneal it is up to 1.44 dB louder (Design failures, section Slice). This was not worked on.
+A change to tracking anneals. At the edge a third input path joins together with the tracking bank, so the input resistance falls to R_i/4 as the capacitance rises to 4 C_i and the loop rate does not move. The path then fades while a small current discharges its switch's gate, and the rate reaches the tracking rate about 6 us later at tt (about 8 us at ss_cold and 5 us at ff_hot, from the review's runs of the network alone, Design review, A5). With a desired tone of 3.2 uA per side at 4 MHz beside the strong leakage (slice_desired), the hard change had taken the strong tone's 1 us-window cancellation from 65.80 to 23.12 dB at tt, a cost of 42.69 dB. The annealed change costs 20.02, 15.74 and 21.87 dB at tt, ss_cold and ff_hot, and the lowest window after it stays at 42.65 dB or more. The project's row asks for at most 10 dB, which would take an anneal of about 40 us, so it stands open in signoff/pending after three recorded attempts (Design failures, section Slice, and Design review, sections Review of the signed-off slice and Review of the annealed range change). At the end of the record the desired tone is 0.47 to 0.58 dB louder than before the release, at or just over the 0.5 dB aimed at, and about 5 us into the anneal it is up to 1.44 dB louder (Design failures, section Slice). This was not worked on.
 
 Without a desired tone the change now costs 1.2 to 1.7 dB in 1 us windows in the mismatch samples and 3.5 to 3.9 dB without mismatch (change_cost_db of the slice bench), and moves the weights by 0.02 to 0.17 mV (weight_step_mv), against 0.07 to 0.98 mV with the hard change. The lowest one-cycle cancellation after it was 36.39 dB for the strong tone and 15.58 dB for the weak one (ss_cold sample 3). slice and slice_weak end 1.8 us after the change and so read only the start of the anneal. slice_desired reads all of it without mismatch, and the integrator configuration's row anneal_rc_ratio checks, on the drawn network alone, that the rate 10 us after a change is the tracking rate (10.46 to 10.50 times R_i C_i).
 
