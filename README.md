@@ -68,7 +68,7 @@ A real-number SystemVerilog model of the slice (model/) carries the records that
 
 ## Simulation time
 
-The whole `.ci/run` of commit b0d4756 on a clean clone with an empty HOME took 1491 s on the 8-core machine where the project is developed (24.8 minutes, 154.6 CPU-minutes by GNU time), with `make check` at 1491 s by its own clock. The `signoff run` of signoff/kilnull.toml took 1144 s for its rows and 335 s for its three planted faults, while the two drawn blocks' configurations and the tests ran beside it. On a 2-core machine the same work would take roughly 80 minutes, an estimate that was not run. Simulation settings tables each bench's CPU time in that run. A second clean-clone run, of commit deced4c with the last failure notes, took 1650 s (27.5 minutes, 162.6 CPU-minutes), ended the same way and wrote the same values.
+The whole `.ci/run` of commit b0d4756 on a clean clone with an empty HOME took 1491 s on the 8-core machine where the project is developed (24.8 minutes, 154.6 CPU-minutes by GNU time), with `make check` at 1491 s by its own clock. The `signoff run` of signoff/kilnull.toml took 1144 s for its rows and 335 s for its three planted faults, while the two drawn blocks' configurations and the tests ran beside it. On a 2-core machine the same work would take roughly 80 minutes, an estimate that was not run. Simulation settings tables each bench's CPU time in that run. Two later clean-clone runs with documentation changes only, of commits deced4c and 5b1c9a9, took 1650 s (27.5 minutes, 162.6 CPU-minutes) and 1684 s (28.1 minutes, 168.8 CPU-minutes), ended the same way and wrote the same values, so the same work varies by about a tenth from run to run on this machine and the margin to 180 CPU-minutes is about 11 minutes at worst.
 
 The first clean-clone run with slice_desired and the annealed change, of commit b34c86b with every configuration on all cores, took 1917 s and 193.4 CPU-minutes. The same work took about a quarter more CPU time when the three configurations together started three times as many runs as there are cores, so `make check` now gives the slice configuration all cores but one and each drawn block's configuration one core. Before that, the slice decks gained KLU and a 2 ns step limit (35% less CPU time) and the startup bench KLU (a third of its time), each after a comparison kept in Simulation settings. The clean-clone run before this work, of commit ca36229, took 1546 s and 187 CPU-minutes.
 
