@@ -7,9 +7,9 @@ kilnull integrator tracking rate after a change from the fast range
 vdd vdd 0 {vdd}
 xbias vdd 0 ibvga vdd vdd vdd vdd ibint vdd vocm vwcm kilnull_bias
 
-* 10 mV differential step at 11.2 us through 2 kOhm, 10 us after the change
-vinp srcp 0 pwl(0 0.76 11.2u 0.76 11.201u 0.765)
-vinn srcn 0 pwl(0 0.76 11.2u 0.76 11.201u 0.755)
+* 10 mV differential step at 19.2 us through 2 kOhm, 18 us after the change
+vinp srcp 0 pwl(0 0.76 19.2u 0.76 19.201u 0.765)
+vinn srcn 0 pwl(0 0.76 19.2u 0.76 19.201u 0.755)
 rsp srcp inp 2k
 rsn srcn inn 2k
 
@@ -38,10 +38,10 @@ vcsense cbot 0 0
 
 .control
 save v(wp) v(wn) i(vrsense) i(vcsense)
-tran 1n 13.2u 0 1n
+tran 1n 21.2u 0 5n
 let w = v(wp) - v(wn)
-meas tran w1 find w at=11.7u
-meas tran w2 find w at=13.2u
+meas tran w1 find w at=19.7u
+meas tran w2 find w at=21.2u
 meas tran ir find i(vrsense) at=3u
 meas tran ic find i(vcsense) at=3u
 

@@ -1,5 +1,5 @@
 * slice testbench circuit, shared by the slice decks
-* The deck sets leak_ua, desired_ua, desired_deg, release, fast_on and fast_end.
+* The deck sets leak_ua, desired_ua, desired_deg, release, fast_on, fast_end and return_at.
 
 * supply ramp of 0.2 us
 vdd vdd 0 pwl 0 0 0.2u {vdd}
@@ -24,7 +24,7 @@ vdesired desired leakn sin(0 {4e-3*desired_ua} 4meg 0 0 {desired_deg})
 
 * controls with 1 ns edges through 100 Ohm
 vclear clearsrc 0 pwl(0 0 0.2u {vdd} {release} {vdd} {release+1n} 0)
-vfast fastsrc 0 pwl(0 0 0.2u {vdd*fast_on} {fast_end} {vdd*fast_on} {fast_end+1n} 0)
+vfast fastsrc 0 pwl(0 0 0.2u {vdd*fast_on} {fast_end} {vdd*fast_on} {fast_end+1n} 0 {return_at} 0 {return_at+1n} {vdd*fast_on})
 rclear clearsrc clear 100
 rfast fastsrc fast 100
 

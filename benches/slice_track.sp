@@ -1,7 +1,7 @@
 kilnull slice tracking-range acquisition of the strong tone
 
 .include ip/kilnull_slice.spice
-.param leak_ua=32 desired_ua=0 desired_deg=0 release=1.8u fast_on=0 fast_end=6u
+.param leak_ua=32 desired_ua=0 desired_deg=0 release=1.8u fast_on=0 fast_end=6u return_at=1
 .include benches/slice_bench.inc
 
 .control

@@ -75,8 +75,9 @@ xc11 outn vss cap_cmim w=25.8u l=25.8u $ as xc10
 * At the change to tracking this path joins with the bank, so the input
 * resistance falls to R_i/4 as the capacitance rises to 4 C_i and the loop
 * rate does not move. Its resistance then grows while the anneal node falls,
-* and the rate falls to the tracking rate over about 6 us. A hard change
-* would freeze the weights' ripple from a desired signal as a weight error.
+* and the rate falls to the tracking rate over 10 to 15 us. A hard change
+* would freeze the weights' ripple from a desired signal as a weight error,
+* and a fast fade leaves part of it.
 xr9 inp yp vss rppd w=0.5u l=16.04u $ half a segment of R_i; with xm70 and xm72 the path is 54 kOhm at tt, R_i/4 beside xr1 and xr2
 xr10 inn yn vss rppd w=0.5u l=16.04u $ as xr9
 xm70 yp trackon hp vss sg13_hv_nmos w=1u l=0.45u $ joins with the bank, about 2 kOhm
@@ -84,8 +85,8 @@ xm71 yn trackon hn vss sg13_hv_nmos w=1u l=0.45u $ as xm70
 xm72 hp anneal vgp vss sg13_hv_nmos w=0.5u l=4.5u $ about 44 kOhm at 3.3 V, most of the path, so the path fades almost linearly with the gate
 xm73 hn anneal vgn vss sg13_hv_nmos w=0.5u l=4.5u $ as xm72
 xm74 anneal fastd vdd vdd sg13_hv_pmos w=1u l=0.4u $ holds the anneal node at vdd in the fast range
-xm75 anneal ibias vss vss sg13_hv_nmos w=0.5u l=28u $ 1/56 of the OTA's 10 uA, about 0.3 V/us on xc12
-xc12 anneal vss cap_cmim w=18.8u l=18.8u $ 0.5 pF
+xm75 anneal ibias vss vss sg13_hv_nmos w=0.5u l=28u $ 1/56 of the OTA's 10 uA, about 0.15 V/us on xc12
+xc12 anneal vss cap_cmim w=25.8u l=25.8u $ 1 pF, slow against xm72's turn-off, which then ends the fade smoothly
 
 * clear switches
 xm26 outp clearb outn vss sg13_hv_nmos w=2u l=0.45u $ with xm27, a transmission gate at the 2.2 V weight level

@@ -239,7 +239,7 @@ gstub xm75 ibias $cs [dict get $y ibias]
 # its top plate on TopMetal2 to a stack under xm74's drain
 set cx12 101.5
 set cy12 [expr {$railn + 0.2 - 10.0}]
-capacitor $cx12 $cy12 18.8
+capacitor [expr {$cx12 + 3.5}] [expr {$cy12 - 3.5}] 25.8
 railstack vss $cx12 $railn
 set xa [colx xm74 0]
 set ya [expr {$cy12 + 7.0}]

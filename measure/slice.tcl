@@ -1,6 +1,6 @@
 # Post script of the slice benches: cancellation, settling, ringing and power
 # from the table that the deck writes (slice.dat in the run folder).
-# Usage: tclsh measure/slice.tcl ?-track|-desired? ?-release US? ?folder?   (default: $SIGNOFF_DIR)
+# Usage: tclsh measure/slice.tcl ?-track|-desired -return US? ?-release US? ?folder?   (default: $SIGNOFF_DIR)
 
 source [file join [file dirname [info script]] waves.tcl]
 
@@ -27,7 +27,19 @@ namespace eval slice {
     # desired-tone bench are measured on such windows.
     variable window 1.0e-6
     variable desired_tone 4e6
-    variable desired_track_time 9.0e-6
+    variable image_tone 6e6
+
+    # After the change the desired tone's level moves, which leaks into a
+    # rectangular window, so the leakage is read on triangles of two 1 us
+    # windows convolved. The first starts 0.5 us before the change, because a
+    # triangle gives its first few hundred ns little weight.
+    variable triangle 2.0e-6
+    variable triangle_lead 0.5e-6
+    variable triangle_step 50e-9
+
+    # return to the fast range (-return), and the record after it
+    variable return_time ""
+    variable return_span 3.0e-6
 
     # printed in front of every figure name (the model bench's own slice run)
     variable prefix ""
@@ -278,21 +290,48 @@ proc slice::measure {folder} {
     puts [format "gate_high = %.3f" [tcl::mathfunc::max {*}$gates]]
 }
 
-# Range change with a desired tone beside the leakage, on 1 us windows
+# Tone phasors of triangles from start, in steps of triangle_step, the last
+# ending exactly at stop
+proc slice::triangles {times values start stop} {
+    variable tone
+    variable triangle
+    variable triangle_step
+    set last_start [expr {$stop - $triangle}]
+    if {$last_start < $start - 1e-3 * $triangle_step} {
+        error "no [expr {1e6 * $triangle}] us triangle fits between [expr {1e6 * $start}] and [expr {1e6 * $stop}] us"
+    }
+    set starts {}
+    for {set k 0} {$start + $k * $triangle_step < $last_start - 1e-3 * $triangle_step} {incr k} {
+        lappend starts [expr {$start + $k * $triangle_step}]
+    }
+    lappend starts $last_start
+    set phasors {}
+    foreach begin $starts {
+        lappend phasors [waves::triangle_phasor $times $values $tone $begin [expr {$begin + $triangle}]]
+    }
+    return $phasors
+}
+
+# Range change with a desired tone beside the leakage, and the return to the
+# fast range
 proc slice::measure_desired {folder} {
     variable tone
     variable desired_tone
+    variable image_tone
     variable window
     variable release
     variable fast_end
-    variable desired_track_time
+    variable return_time
+    variable return_span
+    variable triangle_lead
     variable step
 
+    # every window lies between the readiness check and the record's end
     set ready_at [expr {$release - $window}]
-    set end [expr {$fast_end + $desired_track_time}]
     set table [slice::read_record $folder]
     set times [dict get $table time]
-    waves::check_window $times $ready_at $end
+    set record_end [lindex $times end]
+    waves::check_window $times $ready_at [expr {$return_time + $return_span}]
     slice::check_ready $times $table $ready_at
     set outd [dict get $table outd]
 
@@ -302,23 +341,61 @@ proc slice::measure_desired {folder} {
     slice::report uncancelled_mv %.3f [expr {1e3 * $uncancelled}]
     slice::report desired_mv %.3f [expr {1e3 * $desired_before}]
 
-    # leakage across the change
-    set residual_fast [waves::dft_amplitude $times $outd $tone [expr {$fast_end - $window}] $fast_end]
-    set residual_last [waves::dft_amplitude $times $outd $tone [expr {$end - $window}] $end]
-    set after_change [waves::sliding_amplitude $times $outd $tone $fast_end $end $step $window]
-    set cancel [slice::ratio_db $uncancelled $residual_fast]
-    set switch_cancel [slice::ratio_db $uncancelled [waves::largest_amplitude $after_change]]
+    # Leakage across the change. The anneal's leftover error turns with the
+    # desired tone's phase at the change and the fast residual does not, so
+    # the cost takes the two at the worst relative phase.
+    lassign [waves::dft_phasor $times $outd $tone [expr {$fast_end - $window}] $fast_end] fast_real fast_imaginary
+    set fast_level [expr {hypot($fast_real, $fast_imaginary)}]
+    set largest 0.0
+    set largest_shift 0.0
+    foreach phasor [slice::triangles $times $outd [expr {$fast_end - $triangle_lead}] $return_time] {
+        lassign $phasor real imaginary
+        set level [expr {hypot($real, $imaginary)}]
+        set shift [expr {hypot($real - $fast_real, $imaginary - $fast_imaginary)}]
+        set largest [expr {max($largest, $level)}]
+        set largest_shift [expr {max($largest_shift, $shift)}]
+    }
+    set track_level $level
+    set cancel [slice::ratio_db $uncancelled $fast_level]
     slice::report cancel_db %.2f $cancel
-    slice::report switch_cancel_db %.2f $switch_cancel
-    slice::report track_cancel_db %.2f [slice::ratio_db $uncancelled $residual_last]
-    slice::report change_cost_db %.2f [expr {$cancel - $switch_cancel}]
+    slice::report switch_cancel_db %.2f [slice::ratio_db $uncancelled $largest]
+    slice::report change_cost_db %.2f [slice::ratio_db [expr {$fast_level + $largest_shift}] $fast_level]
 
-    # Desired tone, its level in the last window of the range change against its
-    # level before the release. A negative loss is a louder tone.
+    # the same on 1 us windows
+    set after_change [waves::sliding_amplitude $times $outd $tone $fast_end $return_time $step $window]
+    set switch_cancel [slice::ratio_db $uncancelled [waves::largest_amplitude $after_change]]
+    slice::report switch_cancel_1us_db %.2f $switch_cancel
+    slice::report change_cost_1us_db %.2f [expr {$cancel - $switch_cancel}]
+    slice::report track_cancel_db %.2f [slice::ratio_db $uncancelled $track_level]
+
+    # Desired tone at the change and at the return against its level before
+    # the release. A negative loss is a louder tone.
     set desired_fast [waves::dft_amplitude $times $outd $desired_tone [expr {$fast_end - $window}] $fast_end]
-    set desired_last [waves::dft_amplitude $times $outd $desired_tone [expr {$end - $window}] $end]
+    set desired_track [waves::dft_amplitude $times $outd $desired_tone [expr {$return_time - $window}] $return_time]
     slice::report desired_loss_fast_db %.2f [slice::ratio_db $desired_before $desired_fast]
-    slice::report desired_loss_track_db %.2f [slice::ratio_db $desired_before $desired_last]
+    slice::report desired_loss_track_db %.2f [slice::ratio_db $desired_before $desired_track]
+
+    # image of the desired tone about the leakage, below the desired tone
+    set image_fast [waves::dft_amplitude $times $outd $image_tone [expr {$fast_end - $window}] $fast_end]
+    set image_track [waves::dft_amplitude $times $outd $image_tone [expr {$return_time - $window}] $return_time]
+    slice::report image_fast_db %.2f [slice::ratio_db $desired_before $image_fast]
+    slice::report image_track_db %.2f [slice::ratio_db $desired_before $image_track]
+
+    # return to the fast range
+    set largest 0.0
+    foreach phasor [slice::triangles $times $outd [expr {$return_time - $triangle_lead}] $record_end] {
+        lassign $phasor real imaginary
+        set largest [expr {max($largest, hypot($real, $imaginary))}]
+    }
+    slice::report return_cancel_db %.2f [slice::ratio_db $uncancelled $largest]
+    set settled_at [expr {$return_time + $return_span}]
+    foreach name {wi wq} {
+        set values [dict get $table $name]
+        set before [waves::window_mean $times $values [expr {$return_time - $window}] $return_time]
+        set after [waves::window_mean $times $values [expr {$settled_at - $window}] $settled_at]
+        set move($name) [expr {$after - $before}]
+    }
+    slice::report return_weight_step_mv %.3f [expr {1e3 * hypot($move(wi), $move(wq))}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -333,18 +410,39 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
                 set procedure slice::measure_[string range $option 1 end]
             }
-            -release {
+            -release - -return {
                 set argv [lassign $argv value]
                 if {![string is double -strict $value] || $value <= 0} {
-                    puts stderr "slice: -release takes a time in us, not '$value'"
+                    puts stderr "slice: $option takes a time in us, not '$value'"
                     exit 2
                 }
-                slice::set_release [expr {1e-6 * $value}]
+                if {$option eq "-release"} {
+                    slice::set_release [expr {1e-6 * $value}]
+                } else {
+                    set slice::return_time [expr {1e-6 * $value}]
+                }
             }
             default {
                 puts stderr "slice: unknown option $option"
                 exit 2
             }
+        }
+    }
+
+    # -return only with -desired, and late enough for a triangle after the change
+    if {$procedure ne "slice::measure_desired"} {
+        if {$slice::return_time ne ""} {
+            puts stderr "slice: -return goes only with -desired"
+            exit 2
+        }
+    } elseif {$slice::return_time eq ""} {
+        puts stderr "slice: -desired needs -return"
+        exit 2
+    } else {
+        set earliest [expr {$slice::fast_end - $slice::triangle_lead + $slice::triangle}]
+        if {$slice::return_time < $earliest - 1e-12} {
+            puts stderr [format "slice: -return must come at least %.1f us after the change at %.3f us" [expr {1e6 * ($earliest - $slice::fast_end)}] [expr {1e6 * $slice::fast_end}]]
+            exit 2
         }
     }
     waves::main slice $procedure $argv

@@ -119,6 +119,41 @@ proc waves::dft_phasor {times values f start stop} {
     return [list [expr {2.0 * $real / $span}] [expr {2.0 * $imaginary / $span}]]
 }
 
+# Phasor at frequency f over [start, stop] with a triangular weight that
+# peaks at the centre, normalised and referred to time as dft_phasor is. A
+# triangle of two rectangles convolved, each holding whole cycles of an
+# offset, has double zeros there, so it also rejects a tone at that offset
+# whose level moves linearly inside the window.
+proc waves::triangle_phasor {times values f start stop} {
+    lassign [window_indices $times $start $stop] first last
+    set omega [expr {2.0 * acos(-1) * $f}]
+    set centre [expr {0.5 * ($start + $stop)}]
+    set half [expr {0.5 * ($stop - $start)}]
+    set real 0.0
+    set imaginary 0.0
+    set area 0.0
+    set previous_t ""
+    foreach t [lrange $times $first $last] v [lrange $values $first $last] {
+        set w [expr {max(0.0, 1.0 - abs($t - $centre) / $half)}]
+        set c [expr {$w * $v * cos($omega * $t)}]
+        set s [expr {$w * $v * sin($omega * $t)}]
+        if {$previous_t ne ""} {
+            set step [expr {0.5 * ($t - $previous_t)}]
+            set real [expr {$real + $step * ($c + $previous_c)}]
+            set imaginary [expr {$imaginary + $step * ($s + $previous_s)}]
+            set area [expr {$area + $step * ($w + $previous_w)}]
+        }
+        set previous_t $t
+        set previous_w $w
+        set previous_c $c
+        set previous_s $s
+    }
+    if {!($area > 0)} {
+        error "waves: no weight between $start and $stop"
+    }
+    return [list [expr {2.0 * $real / $area}] [expr {2.0 * $imaginary / $area}]]
+}
+
 proc waves::dft_amplitude {times values f start stop} {
     lassign [dft_phasor $times $values $f $start $stop] real imaginary
     return [expr {hypot($real, $imaginary)}]

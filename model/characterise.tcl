@@ -370,7 +370,7 @@ proc char::write_params {path params notes} {
 proc char::start_slice {} {
     set text "kilnull slice fast-range acquisition for the model's agreement\n\n"
     append text ".include @HEADER@\n.include @NETLIST@\n.include @ROOT@/ip/kilnull_slice.spice\n"
-    append text ".param leak_ua=32 desired_ua=0 desired_deg=0 release=[expr {$slice::release}] fast_on=1 fast_end=[expr {$slice::fast_end}]\n"
+    append text ".param leak_ua=32 desired_ua=0 desired_deg=0 release=[expr {$slice::release}] fast_on=1 fast_end=[expr {$slice::fast_end}] return_at=1\n"
     append text ".include @ROOT@/benches/slice_bench.inc\n\n"
     append text ".control\nset stop = [expr {$slice::fast_end}]\n.endc\n"
     append text ".include @ROOT@/benches/slice_control.inc\n.end\n"

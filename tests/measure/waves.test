@@ -86,6 +86,39 @@ test sliding-length {1 us windows separate a 5 MHz tone from a 4 MHz one} -body 
     list $long [expr {abs($short - 0.3) > 0.01}]
 } -result {{0.3000 0.3000} 1}
 
+# 0.3 sin(wt + 0.7) has the phasor 0.3 (sin 0.7, cos 0.7) in both windows
+test triangle-steady {a triangle reads a steady tone as the rectangle does, phase included} -body {
+    set times [synth::times 0 3e-6 1e-9]
+    set values [synth::add [synth::tone $times 0.3 5e6 0.7] [synth::constant $times 1.8]]
+    set result {}
+    foreach value [concat [waves::triangle_phasor $times $values 5e6 0.4e-6 2.4e-6] [waves::dft_phasor $times $values 5e6 1.4e-6 2.4e-6]] {
+        lappend result [format %.4f $value]
+    }
+    set result
+} -result {0.1933 0.2295 0.1933 0.2295}
+
+# A level that rises by 20 mV per us leaks a few mV into a 1 us rectangle,
+# and nothing into a triangle of two of them.
+test triangle-rising {a triangle rejects tones 1 MHz away whose level rises linearly} -body {
+    set times [synth::times 0 3e-6 1e-9]
+    set values [synth::tone $times 0.001 5e6 0.4]
+    foreach f {4e6 6e6} {
+        set rising {}
+        foreach t $times v [synth::tone $times 0.1 $f 2.9] {
+            lappend rising [expr {$v * (1.0 + 0.2e6 * $t)}]
+        }
+        set values [synth::add $values $rising]
+    }
+    set rectangle [waves::dft_amplitude $times $values 5e6 1.4e-6 2.4e-6]
+    lassign [waves::triangle_phasor $times $values 5e6 0.4e-6 2.4e-6] real imaginary
+    list [expr {$rectangle > 0.002}] [format %.4f [expr {1e3 * hypot($real, $imaginary)}]]
+} -result {1 1.0000}
+
+test triangle-outside {a triangle outside the record fails} -body {
+    set times [synth::times 0 1e-6 1e-9]
+    waves::triangle_phasor $times [synth::tone $times 1 5e6] 5e6 0.5e-6 2.5e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
 # settling: an amplitude that falls to its final value as 1 + 10 exp(-t/tau)
 # leaves the 1 dB band for the last time at tau ln(10 / (10^(1/20) - 1))
 test settle-from-above {settling from above} -body {
