@@ -1,11 +1,12 @@
 kilnull slice fast-range acquisition and tracking of the strong tone
 
 .include ip/kilnull_slice.spice
-.param leak_ua=32 desired_ua=0 desired_deg=0 release=3u fast_on=1 fast_end=5.4u return_at=1
+.param leak_ua=32 desired_ua=0 desired_deg=0 release=0.8u fast_on=1 fast_end=3.2u return_at=1
 .include benches/slice_bench.inc
 
 .control
-set stop = 7.2u
+set stop = 5.0u
+option klu
 .endc
 .include benches/slice_control.inc
 .end

@@ -1,11 +1,12 @@
 kilnull slice fast-range acquisition of a tone 20 dB weaker
 
 .include ip/kilnull_slice.spice
-.param leak_ua=3.2 desired_ua=0 desired_deg=0 release=1.8u fast_on=1 fast_end=4.2u return_at=1
+.param leak_ua=3.2 desired_ua=0 desired_deg=0 release=0.8u fast_on=1 fast_end=3.2u return_at=1
 .include benches/slice_bench.inc
 
 .control
-set stop = 6.0u
+set stop = 5.0u
+option klu
 .endc
 .include benches/slice_control.inc
 .end

@@ -490,8 +490,10 @@ proc deck_conditions {folder} {
     set lag [expr {$i_phase - $q_phase}]
     set leak_current [expr {$leak_amplitude / ($rleakp + $rleakn)}]
 
-    # supply ramp and control edge
-    set ramp [spice_value [lindex $field(vdd) 2] $params]
+    # constant supply and control edge
+    if {[llength $field(vdd)] != 1} {
+        fail "$path: the supply is not constant"
+    }
     lassign [lrange $field(vclear) end-3 end] edge_start - edge_end
     set edge [expr {[spice_value $edge_end $params] - [spice_value $edge_start $params]}]
 
@@ -504,7 +506,7 @@ proc deck_conditions {folder} {
         [format "%g uA per side, %g degrees from I, floating Thevenin source between rxp and rxn" \
             [expr {$leak_current * 1e6}] [expr {$leak_phase - $i_phase}]]]
     lappend table [list "receiver source resistance" [format "%g kOhm per side" [expr {$rleakp / 1e3}]]]
-    lappend table [list "supply" [format "ramp of %g us from 0 V" [expr {$ramp * 1e6}]]]
+    lappend table [list "supply" "constant, the record starts from the operating point with clear high"]
     lappend table [list "clear" [format "high until %g us" [expr {$release * 1e6}]]]
     lappend table [list "fast" [format "high until %g us, then tracking to the end of the record at %g us" \
         [expr {$fast_end * 1e6}] [expr {$stop * 1e6}]]]
@@ -525,6 +527,69 @@ proc deck_timing {folder} {
         dict set timing $key [spice_value [dict get $params $key] $params]
     }
     return $timing
+}
+
+# Desired-tone figures from the post logs
+
+set desired_figures {
+    cancel_db dB "cancellation of the strong tone before the change, last 1 us of the fast range"
+    switch_cancel_db dB "lowest cancellation of the strong tone from the change to the return, triangular 2 us windows"
+    change_cost_db dB "cost of the change to that cancellation at the desired tone's worst phase, the row's figure"
+    change_cost_1us_db dB "cost of the same change read on rectangular 1 us windows, for comparison"
+    desired_loss_fast_db dB "loss of the desired tone in the last 1 us of the fast range against its level before the release, negative when louder"
+    desired_loss_track_db dB "loss of the desired tone in the last 1 us of tracking against its level before the release, negative when louder"
+    image_fast_db dB "how far the desired tone's image at 6 MHz lies below the desired tone, last 1 us of the fast range"
+    image_track_db dB "how far the desired tone's image at 6 MHz lies below the desired tone, last 1 us of tracking"
+    return_cancel_db dB "lowest cancellation of the strong tone after the return to the fast range, triangular 2 us windows"
+    return_weight_step_mv mV "step of the weights (I and Q together) across the return, from their 1 us mean before it to their mean 2 to 3 us after it"
+}
+
+# The desired-tone post script prints nothing but figures, so any other line
+# (an error message, for one) fails here rather than being skipped.
+proc read_post_log {path names} {
+    set figures [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value] || ![is_number $value]} {
+            fail "$path line $number cannot be read as name = number: $line"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$path gives $name twice"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            fail "$path has no $name"
+        }
+    }
+    return $figures
+}
+
+proc desired_table {} {
+    global corner_names desired_figures
+    set names {}
+    foreach {name unit words} $desired_figures {
+        lappend names $name
+    }
+    foreach corner $corner_names {
+        set log($corner) [read_post_log [file join [where_folder slice_desired $corner] post.log] $names]
+    }
+    set body {}
+    foreach {name unit words} $desired_figures {
+        set cells [list "$words (``$name``)" $unit]
+        foreach corner $corner_names {
+            lappend cells [shown [dict get $log($corner) $name] [expr {$unit eq "mV" ? 3 : 2}]]
+        }
+        lappend body $cells
+    }
+    set widths [list 52 8 {*}[lrepeat [llength $corner_names] 12]]
+    return [list_table $widths [list Figure Unit {*}$corner_names] $body]
 }
 
 # README's pin table and the paragraph under it
@@ -775,17 +840,25 @@ if {![dict exists $desired_params desired_ua]} {
     fail "the slice_desired deck sets no desired_ua"
 }
 set desired_ua [spice_value [dict get $desired_params desired_ua] $desired_params]
+if {$desired_ua <= 0 || [dict get $desired leak_ua] <= 0} {
+    fail "the slice_desired deck has no leakage or no desired tone"
+}
+if {![dict exists $desired_params return_at]} {
+    fail "the slice_desired deck sets no return_at"
+}
+set return_at [spice_value [dict get $desired_params return_at] $desired_params]
+if {$return_at <= [dict get $desired fast_end] || $return_at >= [dict get $desired stop]} {
+    fail "the slice_desired deck returns to the fast range at [format %g [expr {$return_at * 1e6}]] us, outside its tracking range or its record"
+}
 lappend document [format {The slice testbenches drive the slice as below. The values are read from the
 slice bench's deck as it ran at tt. The weak-tone bench (slice_weak) has %g uA
 of leakage, releases clear at %g us, ends the fast range at %g us and the
 record at %g us. The tracking bench (slice_track) holds fast low throughout,
 releases clear at %g us and ends at %g us. The desired-tone bench
-(slice_desired) adds a tone of %g uA per side at 4 MHz in series with the
-leakage, releases clear at %g us, ends the fast range at %g us and the record
-at %g us.
+(slice_desired) is described with its figures under Range change with a
+desired tone.
 } [dict get $weak leak_ua] [expr {[dict get $weak release] * 1e6}] [expr {[dict get $weak fast_end] * 1e6}] \
-    [expr {[dict get $weak stop] * 1e6}] [expr {[dict get $track release] * 1e6}] [expr {[dict get $track stop] * 1e6}] \
-    $desired_ua [expr {[dict get $desired release] * 1e6}] [expr {[dict get $desired fast_end] * 1e6}] [expr {[dict get $desired stop] * 1e6}]]
+    [expr {[dict get $weak stop] * 1e6}] [expr {[dict get $track release] * 1e6}] [expr {[dict get $track stop] * 1e6}]]
 lappend document [list_table {30 70} {Condition Value} $conditions]
 lappend document "
 Results
@@ -814,6 +887,43 @@ range is really selected, and the last two that a range change keeps the
 cancellation that the fast range reached.
 }
 lappend document [row_table project]
+
+# the text says that one row judges change_cost_db and none the others
+set judges {}
+foreach name $rows {
+    set figure [dict get $row_of($name) figure]
+    if {[dict get $row_of($name) bench] ne "slice_desired"} {
+        continue
+    }
+    if {$figure ne "slice_desired.change_cost_db"} {
+        fail "row $name judges $figure, and the datasheet prints it for the record only"
+    }
+    lappend judges "``$name``"
+}
+if {[llength $judges] != 1} {
+    fail "[llength $judges] rows judge slice_desired.change_cost_db, and the datasheet expects one"
+}
+lappend document [format {Range change with a desired tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The desired-tone bench (slice_desired) adds a tone of %g uA per side at 4 MHz
+in series with the leakage, %.0f dB below it, and runs at each corner without
+mismatch. It releases clear at %g us, ends the fast range at %g us, returns
+to the fast range at %g us and ends the record at %g us. The change to
+tracking anneals, and the loop then tracks until the return. The bench's post
+script prints the figures below. Only ``change_cost_db`` is judged, by the row
+%s above, and the others are printed for the record.
+} $desired_ua [expr {20.0 * log10([dict get $desired leak_ua] / $desired_ua)}] \
+    [expr {[dict get $desired release] * 1e6}] [expr {[dict get $desired fast_end] * 1e6}] \
+    [expr {$return_at * 1e6}] [expr {[dict get $desired stop] * 1e6}] [lindex $judges 0]]
+lappend document [desired_table]
+lappend document {With a desired tone beside the leakage, the two-weight notch mirrors the
+desired tone about the reference frequency (4 MHz to 6 MHz) unless the I and Q
+loops have equal gain. In this slice the gains differ because the VGA's output
+current is not linear in the weight. Its curve bends more at the strong tone's
+I weight than at its Q weight, and most at ss_cold. The runs that show this
+are in the design review, section Review of the range change on its records.
+}
 lappend document {Stretch goals
 ~~~~~~~~~~~~~
 

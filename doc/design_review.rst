@@ -7,8 +7,8 @@ worst corner and reported only faults they could show. A second reading of the
 plan and the specification later added two cases (S1 and S2), and a reading
 of the first cut's netlists and sign-off records added cases 12 to 16. Every
 finding of these first reviews was fixed, and no limit was eased. The reviews
-of the signed-off slice and of the annealed range change, at the end, leave
-one row open.
+of the signed-off slice, of the annealed range change and of the change on
+its records, at the end, leave one row open.
 
 The last column says which run covers each finding and whether that run exists
 in the project now.
@@ -453,3 +453,139 @@ alone and drawing at most about 5 uA from a follower, and 80.7 degrees of
 differential and 69.6 degrees of common-mode margin in the joined state at
 ff_hot and 85 C. The loop benches at the other corners, slice transients and
 mismatch samples were not part of that reading.
+
+Review of the range change on its records
+-----------------------------------------
+
+The annealed change (commit 3b9a2a9) was then read on its slice_desired
+records with windows that reject a tone 1 MHz away whose level moves, and the
+plan for the anneal and the residual floor was read by a reviewer with no part
+in it. The cases below keep the numbers of those readings, with a B in front.
+Cases 31 and 34 concern the residual floor and are not part of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B27
+     - The row range_change_desired read the strong tone on 1 us rectangular
+       windows, which reject 4 and 6 MHz only at a constant level. Through the
+       anneal the desired tone rises by about 2 dB and the weights' ripple
+       shrinks, and the window read that as 5 MHz. On the records of the
+       clean-clone run of commit 3b9a2a9 the lowest cancellation after the
+       change read 45.5, 47.7 and 42.8 dB on 1 us windows, 58.1, 62.6 and
+       53.9 dB on triangular 2 us windows and 60.9, 64.0 and 57.6 dB on three
+       1 us windows convolved (tt, ss_cold, ff_hot).
+     - serious
+     - The strong tone after the change is read on triangles of two 1 us
+       windows convolved, the first starting 0.5 us before the change, in
+       50 ns steps up to the return to the fast range. The 1 us figures stay
+       printed as switch_cancel_1us_db and change_cost_1us_db. A known answer
+       (1 mV at 5 MHz beside 100 mV at 4 MHz rising by 20% per us reads
+       3.04 mV on the 1 us window and 1.000 mV on the triangle) and its
+       mirror at 6 MHz are among the tests.
+     - slice_desired, change_cost_db; tests/measure/slice.test and
+       waves.test. Exist.
+   * - B28
+     - On the triangles the anneal still cost most at ff_hot, where it was
+       shortest (about 6, 8 and 5 us at tt, ss_cold and ff_hot), because its
+       ramp current follows the bias core and rises there.
+     - serious
+     - 1 pF on the anneal node. The fade switch reaches 1% of its on
+       conductance 12.1, 14.8 and 9.5 us after the change, and its gradual
+       turn-off then ends the fade smoothly. What the anneal leaves after the
+       first microsecond fell from 0.69 and 1.60 mV (tt, ff_hot, 0.5 pF) to
+       0.27, 0.24 and 0.32 mV (Design failures, section Slice). The slowest
+       corner anneals 1.56 times as long as the fastest, not the 1.3 aimed
+       at. integrator_anneal reads the rate 18 us after the change, and
+       anneal_rc_ratio and its planted fault hold.
+     - slice_desired at every corner; integrator_anneal, anneal_rc_ratio
+       and the fault anneal_bias_on_ground. Exist.
+   * - B29
+     - No bench returned from tracking to the fast range with a desired tone
+       present.
+     - minor
+     - slice_desired returns to the fast range 18 us after the change and
+       runs 3 us more. It prints return_cancel_db (lowest cancellation after
+       the return, triangles from 0.5 us before it) and
+       return_weight_step_mv (1 us means of the weights before the return
+       and 2 to 3 us after it). No row.
+     - slice_desired. Exists.
+   * - B30
+     - The loop mirrors the desired tone about the reference frequency. Which
+       block made the I and Q loops' gains differ was not known.
+     - minor
+     - The VGA. Its output current against weight bends more at the strong
+       tone's I weight than at its Q weight, most at ss_cold. In the model
+       bench's VGA deck at ss_cold the in-phase output was 11.85, 16.54 and
+       17.88 uA at 125, 187.5 and 250 mV of weight, and the slice's weights
+       sat at 146 and -88 mV. With the leakage's phase moved from 30 to
+       44 degrees, so that the weights sat at 119.7 and -119.6 mV, the
+       image in the fast range fell from 26.7 to 64.9 dB below the desired
+       tone at ss_cold, and at 46 degrees (115.5 and -123.6 mV) it read
+       44.6 dB (trial decks on commit dbbb654). A VGA whose output is linear
+       in the weight over the strong tone's range would remove it; the quad's
+       overdrive is bounded by the IM3 and headroom budgets, and this was not
+       tried. slice_desired prints image_fast_db and image_track_db, and the
+       datasheet states them.
+     - slice_desired. Exists.
+   * - B32
+     - A kick at the change that dies away in about 150 ns is read lightly
+       by a triangle that starts at the change, so the row could pass with
+       it.
+     - serious
+     - The triangles start 0.5 us before the change, and the plain slice's
+       change_cost_db, on 1 us windows where they are exact, is held by the
+       project's row range_change_cost at every corner with the samples (at
+       most 10 dB). The kick is real with a desired tone present: the bank
+       takes the virtual grounds' instantaneous ripple as charge at the join
+       and the weights step by about 2 mV. It sets range_change_desired at
+       11.33, 9.80 and 11.03 dB (tt, ss_cold, ff_hot), which stays in
+       signoff/pending after three recorded attempts (Design failures,
+       section Slice).
+     - range_change_desired and range_change_cost; tests of a 150 ns kick,
+       a 2.5 us step and a step at the change. Exist.
+   * - B33
+     - What the change leaves turns with the desired tone's phase at the
+       change and the fast range's residual does not, while the bench fixes
+       one phase.
+     - serious
+     - The row takes the cost at the worst relative phase,
+       20 log10((|b| + max |a - b|) / |b|), from the same record. At ff_hot
+       with the desired tone at 0, 90 and 270 degrees the cost read 11.03,
+       8.54 and 7.38 dB by this figure, while the triangles' own lowest
+       cancellation after the change cost 5.30, 8.54 and 4.79 dB; at 180
+       degrees the run stopped on "timestep too small" before the change,
+       and at 181 degrees both read 12.7 dB (`signoff sim` of a copy of
+       slice_desired without its desired_deg, `--corner ff_hot --at
+       desired_deg=0,90,180,270` and then 180,181, on commit dbbb654). The
+       figure bounds what the anneal leaves, whose size does not depend on
+       the phase, but not the kick at the change (B32), whose size does, so
+       the true worst of the kick can lie up to about 1.7 dB above the
+       row's figure at ff_hot.
+     - slice_desired, change_cost_db; the four-phase run is outside CI.
+   * - B35
+     - The CI budget was judged on the best of four clean-clone runs of the
+       same work (142.8 CPU-minutes) while the worst took 168.8 CPU-minutes
+       and 28.1 minutes, and the longer anneal adds to it.
+     - serious
+     - The README records the worst clean-clone run of this change. The
+       saving was named before the longer records went in: every slice
+       record now starts from an operating point with clear held high,
+       after a comparison at every corner with the samples (Simulation
+       settings). integrator_anneal runs with a 5 ns step limit.
+     - the README's Simulation time and Simulation settings. Exist.
+   * - B36
+     - A lever on the residual floor that moves the notch's zeta (the TIA's
+       transimpedance does, in proportion) would move the anneal's sizing.
+     - minor
+     - No such lever is used here: R_i, C_i and the TIA are unchanged, so
+       the anneal was sized on the loop as it stands. Work on the floor that
+       moves zeta must rescale R_i C_i and rerun slice_desired at every
+       corner.
+     - slice_desired. Exists.

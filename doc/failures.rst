@@ -233,6 +233,80 @@ Desired tone lifted during the anneal (slice_desired, every corner)
   well. The loop lifts a tone 1 MHz below the reference instead of notching
   it at those rates. This was not worked on.
 
+One-microsecond windows read the desired tone's movement as leakage (slice_desired, every corner)
+  The row range_change_desired first read the strong tone after the change on
+  1 us rectangular windows. Such a window holds whole cycles of 4, 5 and
+  6 MHz, so it rejects the desired tone and its image only while their levels
+  stand still. Through the anneal the desired tone at the output rises by
+  about 1.6 dB and the weights' 1 MHz ripple shrinks, and the window read that
+  movement as 5 MHz. On the same records (network of commit 3b9a2a9 with
+  0.5 pF on the anneal node, slice_desired with the return to the fast range)
+  the lowest cancellation after the change read 45.35 and 42.65 dB on 1 us
+  windows and 58.06 and 53.86 dB on triangular 2 us windows at tt and ff_hot.
+  The strong tone after the change is now read on the triangles, two 1 us
+  windows convolved, whose double zeros at 4 and 6 MHz reject a tone whose
+  level moves linearly inside them, and the row takes the cost at the worst
+  phase of the desired tone. The 1 us figures are still printed beside them.
+
+Anneal shortest at ff_hot (slice_desired, ff_hot)
+  Read on the triangles, what the anneal left after the change's first
+  microsecond reached 0.69 mV at tt and 1.60 mV at ff_hot (largest
+  difference from the residual before the change, same runs as above), a
+  cost of 14.64 dB at ff_hot. The anneal node was discharged by a 1/56 copy
+  of the OTA's bias, which follows the bias core and rises at ff_hot, into
+  0.5 pF of MIM, which falls there, so the ramp ran at 0.27, 0.17 and
+  0.43 V/us at tt, ss_cold and ff_hot and the fade was shortest at ff_hot. A
+  first-order model of the loop, with the fade switch's measured conductance
+  against its gate, showed that what the fade leaves falls faster than the
+  inverse of its length once the ramp is slow against the switch's own
+  turn-off, which spreads from 30% to 1% of its on conductance over about
+  0.55 V of gate and so ends the fade smoothly. The anneal node now has
+  1 pF. The ramp runs at 0.147, 0.093 and 0.232 V/us, the switch falls to 1%
+  of its on conductance 12.1, 14.8 and 9.5 us after the change (network
+  alone, schematic), and what the anneal leaves fell to 0.27, 0.24 and
+  0.32 mV (slice_desired at every corner on commit dbbb654). The slowest
+  corner anneals 1.56 times as long as the fastest, more than the 1.3 aimed
+  at. A ramp current set by a resistor from vdd would come to about 1.3 by
+  hand, but it was not built, because the cost is now set by the kick at
+  the change below, and it would add a reference and some 0.5 mm of rppd to
+  each network.
+
+Kick at the change with a desired tone (three attempts, slice_desired, every corner)
+  The desired tone reaches the integrator inputs chopped (about 40 mV), and
+  the OTA, which drives the fixed C_i, the idle bank and the VGA gates, then
+  leaves about 3 mV of differential ripple on its virtual grounds, against
+  0.03 mV without the tone. At the change the bank's plates leave vcm for the
+  virtual grounds, 3 C_i takes the instantaneous difference as charge, and
+  the weights step by about 2 mV, which the joined path removes at the fast
+  rate in about 150 ns. A triangle centred on the change reads 1.25 mV of
+  5 MHz from it and the first triangle 0.85 mV, against 0.16 mV without the
+  tone (trial deck at tt on commit dbbb654, saving the virtual grounds). This
+  sets the row's cost. The attempts, each a slice_desired run without
+  mismatch:
+
+  1. The slower anneal above. What the anneal leaves fell by 2.5 to 5 times
+     and the kick stayed, so the cost moved from 11.10 and 14.64 dB at tt and
+     ff_hot to 11.33, 9.80 and 11.03 dB at tt, ss_cold and ff_hot (commit
+     dbbb654). This is the design.
+  2. 50 kOhm of rppd in series with each bank join switch, so that the plate
+     takes a low-passed copy of the ripple rather than its instant value:
+     18.22 dB at tt. The error after the join grew to 2.4 mV and lasted about
+     1 us, most likely because the bank then joins more slowly than the input
+     path, so the rate runs ahead of R_i C_i for a while.
+  3. 200 kOhm in the same place: 20.30 dB at tt, with an error of 3.0 mV
+     lasting about 2 us, and the tracking range's notch of the desired tone
+     changed from 0.53 dB of lift to 0.58 dB of loss.
+
+  The kick's size follows the ripple's value at the change, so it depends on
+  the desired tone's phase there: at ff_hot the triangles read a cost of
+  12.7 dB with the tone at 181 degrees, against 11.03 dB for the row's
+  figure at the bench's phase (Design review, B33). The row stays in
+  signoff/pending with its best figure. Removing the kick
+  needs a join that moves the bank's plates from vcm to the virtual grounds
+  over a time long against the 1 MHz offset, with the input path joining in
+  step so that R C holds. That changes the integrator's architecture and
+  needs its own review before it is built.
+
 Mismatch samples moved when the network grew (every corner)
   After the annealing path was added, the fast-range cancellation of the
   mismatch samples read 41.5 to 49.7 dB for the strong tone and 20.5 to
@@ -306,9 +380,12 @@ Operating points found only by ngspice's transient fallback (ss_cold)
   The slice and vga benches started their transients from an operating point
   that Newton could not find at -40 C, so ngspice fell back to a short
   transient and the starting state was not defined by the deck. Both benches
-  now ramp the supply from zero with uic, which is the power-up the slice
+  then ramped the supply from zero with uic, which is the power-up the slice
   sees, and the noise bench checks that the TIA outputs sit at vocm and the
-  bias core runs before it prints a figure.
+  bias core runs before it prints a figure. The vga bench still ramps. The
+  slice decks later went back to an operating point, found by gmin stepping
+  with the fallback switched off (the entries No operating point without
+  mismatch and after it, and Simulation settings).
 
 A range pin stuck in the fast range was not caught (all corners)
   The first slice_track post script refused to print ringing when a weight
@@ -380,8 +457,9 @@ Release at 1.8 us lengthened fast-range settling (tt, ss_cold)
   bench by `signoff sim` with the release at 3.0 us, and the model bench's own
   slice run with it at 1.8 us, both on the merged extraction). Something
   slower than the bias core, most likely the followers' coupling and the
-  integrators' common-mode tap, is still settling at 1.8 us. The release stays
-  at 3.0 us.
+  integrators' common-mode tap, is still settling at 1.8 us. The release
+  stayed at 3.0 us until the slice decks started from an operating point,
+  where it moved to 0.8 us (Simulation settings).
 
 KLU with a 2 ns step stopped on the schematic (tt)
   Two slice runs at tt with every cell from its schematic, as `signoff sim
@@ -396,6 +474,16 @@ KLU with a 2 ns step stopped on the schematic (tt)
   A schematic run of the slice decks should drop one of them. A trial with a
   4 ns limit stopped the same way on the extraction at tt, so the limit stays
   at 2 ns.
+
+KLU with a 2 ns step stopped a desired-tone run (ff_hot)
+  A copy of slice_desired with the desired tone at 180 degrees stopped with
+  "timestep too small" at the reference input refip at 4.105 us, in the fast
+  range, twice in the same place, on the merged extraction (trial runs of
+  the worst-phase check on commit dbbb654). At 181 degrees and at 0, 90 and
+  270 degrees it completed, and so did every slice_desired run at the three
+  corners. It is the failure seen before on the schematic, and the sign-off
+  decks keep both settings because every run of theirs has completed. A run
+  that stops gives no figure, and its row fails.
 
 KLU and a 2 ns step in the correlator deck moved the model (tt)
   To cut the model bench's time, its correlator deck was tried with the
@@ -416,6 +504,49 @@ CI over its CPU ceiling (clean-clone run of commit b34c86b)
   Simulation settings). The slice configuration now runs on all cores but
   one and each drawn block's configuration on one, and the next clean-clone
   run (commit b0d4756) took 1491 s and 154.6 CPU-minutes.
+
+No operating point without mismatch (tt, ss_cold)
+  The first slice decks that started from an operating point, by gmin
+  stepping with ngspice's transient fallback switched off, found none in
+  three of 33 runs (slice and slice_desired at ss_cold and slice_track at tt,
+  all without mismatch), and those runs printed no figure. The I reference
+  started at its zero crossing, so without mismatch the I limiter was exactly
+  balanced, both I mixer phases were open and the I integrator's inputs,
+  virtual grounds and bank tap had no DC path. Where gmin stepping did
+  converge, that network sat at 0.14 to 0.87 V instead of the followers'
+  0.73 to 0.84 V. An .ic on the I mixer's gates during the operating point
+  got every run through. The decks now start every tone 16.7 ns into its
+  cycle, at the leakage's zero crossing, so neither limiter starts balanced
+  and the .ic is not needed (entry Settling 0.26 us longer from an
+  operating point at the leakage's peak).
+
+Timestep too small at refip from the operating point (ss_cold)
+  With the I mixer held, two of 33 runs stopped with "timestep too small" at
+  refip on an edge of the I limiter (slice without mismatch at 3.006 us and
+  slice_weak sample 2 at 0.505 us), as the schematic runs had with KLU and
+  the 2 ns limit. Both ran through with a 1 pS shunt from every node to
+  ground (option gshunt), which moves the operating point by under 30 uV but
+  for the midpoints of the range-phase NORs' series pairs. The sample also
+  ran through with a 1.9 ns limit or a trtol of 1, so the shunt may only move
+  the steps off the trouble, and the cause was not found.
+
+Settling 0.26 us longer from an operating point at the leakage's peak (ss_cold)
+  With the tones starting as before (I at its zero crossing, the leakage 30
+  degrees later), the operating point charged the followers' 2 pF coupling
+  capacitors to the TIA output's value at time zero, about 0.27 V from its
+  mean, which decays with their 0.4 us time constant and left 63 mV at a
+  release at 0.8 us (tt without mismatch). The readiness check watches the
+  bias core and V_wcm, which sit at their final values from the operating
+  point on, so it could not see this. The slice bench's worst settling time
+  moved from 1.02 to 1.28 us (ss_cold sample 2) and its run without mismatch
+  at ss_cold from 1.38 to 1.87 us, and a release at 1.6 us gave 1.17 us on
+  the same sample (slice bench by `signoff sim --samples 3` on the netlists of
+  commit 3b9a2a9). Every tone now starts 16.7 ns into its cycle, where the
+  leakage crosses zero, with every phase between the tones kept, so the
+  coupling capacitors start at the output's mean. With the shift the samples'
+  worst settling time is 1.09 us (tt sample 2) against 1.02 us from the
+  power-up. The run without mismatch at ss_cold settles in 1.67 us against
+  1.38 us, which no row judges (Simulation settings).
 
 Model characterisation
 ----------------------

@@ -28,7 +28,7 @@ weight. Because the correlator multiplies by a true square wave, the VGA's
 third-harmonic current reaches the weights through the square wave's third
 harmonic, weighted by 1/3, as it does on transistors. Clear holds both weights
 at exactly zero, and a range change keeps them. The model changes its rate at
-once, where the circuit anneals for about 6 us after a change to tracking, so
+once, where the circuit anneals for 10 to 15 us after a change to tracking, so
 the model's records after a change are not the circuit's (slice_desired
 carries those). The model stops with an error
 on any unknown control input and on any value that is not finite.
@@ -55,7 +55,7 @@ merged extraction of their layouts, as in the slice benches.
        and tau_tia fitted to the transimpedance at 5 and 15 MHz
    * - model/char_correlator.sp
      - bias, TIA, both correlators, integrators held in clear as the load,
-       supply ramp as in the slice
+       supply ramp of 0.2 us
      - a_f, f_hp and tau_c from a tone in phase and inverted, V_off with no
        tone
    * - model/char_integrator_dc.sp

@@ -163,7 +163,7 @@ def acquisition(spec):
     if where != "tt without mismatch":
         raise DataError(f"the slice bench has no run without mismatch at tt under {spec}")
     path = folder / "slice.dat"
-    table = read_table(path, ["time", "outd", "wi", "wq", "vcore", "vwcm", "power", "gate"])
+    table = read_table(path, ["time", "outd", "wi", "wq", "vcore", "vwcm", "power", "gate", "outcm"])
     events = deck_params(folder)
     times = table["time"]
     uniform_step(times, path)

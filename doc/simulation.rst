@@ -113,40 +113,107 @@ without, to the last printed digit but for core_ua at ss_cold, which moved by
 commit 3a4ea3a (`signoff sim signoff/kilnull.toml startup --samples 3`, run
 beside other work, so the ratio is approximate).
 
+Operating point in place of the power-up
+----------------------------------------
+
+The slice decks used to ramp the supply over 0.2 us with uic and hold clear
+until 3.0 us, so the first 3 us of every record only powered the slice up,
+which the startup bench already shows. They now start from a DC operating
+point, with a constant supply, clear high and fast at its deck's level from
+time zero, and release clear at 0.8 us (slice_desired at 1.2 us). The fast
+range and tracking keep their lengths.
+
+The operating point comes from dynamic gmin stepping, then from source
+stepping, and ngspice's transient fallback is switched off (optran), so a run
+without an operating point stops with an ngspice error and gives no value.
+Every tone starts 16.7 ns into its cycle, where the leakage crosses zero,
+with every phase between the tones kept. The operating point then leaves the
+followers' coupling capacitors at the TIA output's mean, and neither limiter
+starts exactly balanced, which had left the I integrator's inputs without a
+DC path (Design failures, section Benches). A 1 pS shunt from every node to
+ground (gshunt) took two runs through that had stopped at refip. The record
+holds the TIA output common mode (outcm), and the deck writes no record unless
+it stays within 0.3 V of 1.8 V over the whole transient, which rules out the
+TIA's latched state with both outputs at vss.
+
+The change was compared with `signoff sim signoff/kilnull.toml slice
+slice_weak slice_track slice_desired --samples 3`, once on the netlists and
+decks of commit 3b9a2a9 and once on commit dbbb654 with the new decks. The
+two netlists differ only in the anneal node's capacitor, which the fast range
+does not see, so the fast-range figures compare the decks, while the
+range-change figures also carry the slower anneal. The table gives the
+largest change of each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Figure
+     - mismatch samples
+     - runs without mismatch
+   * - cancel_db of slice and slice_weak
+     - +0.08 dB (slice_weak, ff_hot sample 2, 30.28 to 30.36 dB)
+     - -0.35 dB (slice, tt, 66.18 to 65.83 dB)
+   * - settle_us
+     - +0.10 us (slice, tt sample 2, 0.99 to 1.09 us)
+     - +0.29 us (slice, ss_cold, 1.38 to 1.67 us)
+   * - track_cancel_db of slice and slice_weak
+     - -0.13 dB (slice_weak, tt sample 2)
+     - -0.34 dB (slice, ss_cold)
+   * - switch_cancel_db of slice and slice_weak
+     - -0.41 dB (slice, ff_hot sample 2, 45.13 to 44.72 dB)
+     - +0.90 dB (slice, ss_cold)
+   * - ringing_pct
+     - +1.38 % (slice_weak, ss_cold sample 3, 1.00 to 2.38 %, no row);
+       slice +0.12 %
+     - +0.05 %
+   * - power_mw, weight_step_mv
+     - 0.002 mW, 0.05 mV
+     - 0.001 mW, 0.011 mV
+   * - slice_track cancel_db
+     - -1.68 dB (tt sample 1, 34.00 to 32.32 dB)
+     - -1.01 dB (ff_hot, 36.45 to 35.44 dB)
+   * - slice_track half_travel_us
+     - +0.03 us
+     - +0.03 us
+
+Every row keeps its verdict. The worst figures of the rows judged on the
+samples moved by at most 0.26 dB and settling from 1.02 to 1.09 us against
+2 us. The rows judged without mismatch moved by at most 0.35 dB but for the
+fall in tracking (28.16 to 27.55 dB against 20 dB). The run without mismatch
+at ss_cold still settles 0.29 us later. Its residual sits near -65 dB, where
+the 1 dB band is a few microvolts (section KLU and the 2 ns step limit), and
+no row judges settling on it. A first version that started the tones at the
+I reference's zero crossing, as the power-up decks did, left the coupling
+capacitors at the leakage's value at time zero, and the samples' worst
+settling moved from 1.02 to 1.28 us (Design failures, section Benches).
+
+Measured from /proc beside other work, a slice run took 116 s of CPU time on
+average against 153 s from the power-up, slice_weak 112 against 123 s and
+slice_track 130 against 146 s.
+
 Record lengths
 --------------
 
-The slice deck releases clear at 3.0 us, runs the fast range until 5.4 us
-and tracks until 7.2 us. The fast range of slice and slice_weak was 3.0 us
-long at first.
-The worst settling time in the sign-off runs is 1.28 us (ss_cold sample 3),
-and on the records of the longer fast range the one-cycle residual without
-mismatch moved by less than 0.1 dB between 2.4 and 3.0 us after the release
-(0.2909 and 0.2913 mV at tt, 0.3205 and 0.3172 mV at ss_cold, read from
-the slice bench's records of `signoff sim`). Ending the fast range at 5.4 us
-saves about 8% of every slice run.
+slice and slice_weak release clear at 0.8 us, run the fast range for 2.4 us
+until 3.2 us and track until 5.0 us. The fast range of slice and slice_weak
+was 3.0 us long at first. The worst settling time in the sign-off runs was
+1.28 us (ss_cold sample 3, from the power-up), and on the records of the
+longer fast range the one-cycle residual without mismatch moved by less than
+0.1 dB between 2.4 and 3.0 us after the release (0.2909 and 0.2913 mV at tt,
+0.3205 and 0.3172 mV at ss_cold, read from the slice bench's records of
+`signoff sim`). slice_track tracks for 5 us from its release and ends at
+5.8 us. The readiness check sits 0.6 us before the release in these decks,
+and the post script takes the release from its -release option.
 
-Clear stays high until 3.0 us in the slice bench, which holds the settling
-row. Releasing it at 1.8 us, when the bias core and V_wcm were already within
-1% of their final values, lengthened the settling time without mismatch from
-1.38 to 1.81 us at ss_cold (Design failures, section Benches). The two decks
-without a settling row release at 1.8 us. slice_weak keeps the same 2.4 us of
-fast range and 1.8 us of tracking, so it ends at 6.0 us. slice_track tracks
-for 5 us from its release and ends at 6.8 us instead of 11 us. The half-travel
-times are about 1 us, and after 5 us of tracking the residual had fallen by
-28.2 dB at ss_cold, against a 20 dB row (slice_track in the sign-off run of
-the clean-clone .ci/run of commit 387cb5f).
-The readiness check moves with the release in both (1.2 us), and the post
-script takes the release from its -release option.
-
-slice_desired releases clear at 2.0 us and reads the levels before it over
-the 1 us window from 1.0 us, so the readiness check moves to 1.0 us. The fast
-range runs 2.4 us to the change at 4.4 us, as in slice_weak, and tracking
-runs 9 us to 13.4 us, because the anneal after the change lasts about 6, 8
-and 5 us at tt, ss_cold and ff_hot (the anneal node at 1.5 V, from the
-design review of the annealed change). slice and slice_weak keep their
-records, so they read the first 1.8 us of the anneal and not the tracking
-range at rest, which slice_track and integrator_anneal read.
+slice_desired reads the levels before the release over a 1 us window, and it
+releases at 1.2 us so that the window starts 0.2 us after the transient. The
+fast range runs 2.4 us to the change at 3.6 us. Tracking runs 18 us, to
+21.6 us, because the fade switch falls below 0.1% of its on conductance about
+13, 16 and 10 us after the change at tt, ss_cold and ff_hot, and the record
+ends 3 us after the return to the fast range, at 24.6 us. slice and
+slice_weak read the first 1.8 us of the anneal and not the tracking range at
+rest, which slice_track and integrator_anneal read.
 
 The model bench's decks that start from an operating point use KLU, because
 ngspice's default solver factors those circuits about ten times slower after
@@ -253,3 +320,61 @@ every core, took 193.4 CPU-minutes: the slice bench alone 35.2 minutes
 against 32.7 here, and integrator_loop 11.5 against 7.0, because three times
 as many runs as cores shared the machine. `make check` now gives the slice
 configuration all cores but one and each drawn block's configuration one.
+
+integrator_anneal step limit
+----------------------------
+
+integrator_anneal reads the tracking rate 18 us after the change, where it
+read it 10 us after before the anneal node grew to 1 pF. Its 1 ns step limit
+was raised to 5 ns, which the bench's slow waveforms allow: anneal_rc_ratio
+read 10.473, 10.433 and 10.469 at tt, ss_cold and ff_hot with either limit,
+and the three runs took 78 s of CPU time with 5 ns against 348 s with 1 ns
+(`signoff sim signoff/kilnull_integrator.toml integrator_anneal` on commit
+dbbb654, beside other work).
+
+Clean-clone runs
+----------------
+
+Each change is judged on the worst of its clean-clone runs (`.ci/run` in a
+fresh clone with an empty HOME and ../shared beside it, timed by GNU time on
+the 8-core development machine). The README gives the latest. Earlier runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - What changed
+   * - ca36229
+     - 1546 s
+     - 187 min
+     - the signed-off specification, before the range-change work
+   * - b34c86b
+     - 1917 s
+     - 193.4 min
+     - slice_desired and the annealed change, every configuration on all
+       cores
+   * - b0d4756
+     - 1491 s
+     - 154.6 min
+     - the slice configuration on all cores but one and each drawn block's
+       on one
+   * - deced4c
+     - 1650 s
+     - 162.6 min
+     - documentation only, same values as b0d4756
+   * - 5b1c9a9
+     - 1684 s
+     - 168.8 min
+     - documentation only, same values as b0d4756
+   * - 3b9a2a9
+     - 1428 s
+     - 142.8 min
+     - README only
+
+The same work varied by about 15% from run to run on this machine. With the
+drawn cells each transistor a finger, a slice run at tt was about three times
+slower than on the merged extraction, which is why the slice simulates the
+merged extraction.

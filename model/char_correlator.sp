@@ -4,7 +4,7 @@ kilnull model characterisation: correlator gain, phase and offset behind the TIA
 .include @NETLIST@
 .include @ROOT@/ip/kilnull_integrator.spice
 
-* supply ramp of 0.2 us, as in the slice bench
+* supply ramp of 0.2 us
 vdd vdd 0 pwl(0 0 0.2u {vdd})
 
 * I and Q reference tones as in the slice bench, 500 Ohm per side

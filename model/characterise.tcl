@@ -372,7 +372,7 @@ proc char::start_slice {} {
     append text ".include @HEADER@\n.include @NETLIST@\n.include @ROOT@/ip/kilnull_slice.spice\n"
     append text ".param leak_ua=32 desired_ua=0 desired_deg=0 release=[expr {$slice::release}] fast_on=1 fast_end=[expr {$slice::fast_end}] return_at=1\n"
     append text ".include @ROOT@/benches/slice_bench.inc\n\n"
-    append text ".control\nset stop = [expr {$slice::fast_end}]\n.endc\n"
+    append text ".control\nset stop = [expr {$slice::fast_end}]\noption klu\n.endc\n"
     append text ".include @ROOT@/benches/slice_control.inc\n.end\n"
     return [char::start slice_fast $text]
 }
@@ -391,6 +391,10 @@ proc char::main {} {
     char::setting SIGNOFF_CORNER
     cd $folder
     char::write_spiceinit $folder
+
+    # the slice bench's release, and its windows with it
+    slice::set_release 0.8e-6
+
     # The slice and the correlator deck, the two longest, run beside the
     # others: at most three ngspice runs at a time, each on one thread.
     set slice_run [char::start_slice]

@@ -38,7 +38,7 @@ set slice_deck {* run at tt, 3.3 V, 27 C
 c1 rxp vss 60f
 .ends
 .param leak_ua=32 release=1.8u fast_on=1 fast_end=4.8u
-vdd vdd 0 pwl 0 0 0.2u {vdd}
+vdd vdd 0 {vdd}
 vrip rip 0 sin(1.5 0.1 5meg 0 0 0)
 vrin rin 0 sin(1.5 -0.1 5meg 0 0 0)
 vrqp rqp 0 sin(1.5 0.1 5meg 0 0 -90)
@@ -47,7 +47,7 @@ rrip rip refip 500
 vleak leakp leakn sin(0 {4e-3*leak_ua} 5meg 0 0 30)
 rleakp leakp rxp 2k
 rleakn leakn rxn 2k
-vclear clearsrc 0 pwl(0 0 0.2u {vdd} {release} {vdd} {release+1n} 0)
+vclear clearsrc 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 rclear clearsrc clear 100
 xdut vdd 0 refip refin refqp refqn rxp rxn outp outn fast clear kilnull_slice
 cloadp outp 0 0.3p
@@ -57,13 +57,26 @@ set stop = 6.6u
 .end
 }
 
+# slice_desired post logs, every figure different at every corner
+set desired_logs {}
+foreach corner {tt ss_cold ff_hot} offset {0 1 2} {
+    set text "ready_vcore_error_pct = 0.002\nready_vwcm_error_pct = 0.005\nuncancelled_mv = 618.185\ndesired_mv = 61.968\n"
+    foreach {name base} {cancel_db 65.37 switch_cancel_db 49.59 change_cost_db 18.22 switch_cancel_1us_db 40.45
+            change_cost_1us_db 24.91 track_cancel_db 68.82 desired_loss_fast_db 1.08 desired_loss_track_db -0.01
+            image_fast_db 33.76 image_track_db 47.18 return_cancel_db 40.36} {
+        append text [format "%s = %.2f\n" $name [expr {$base + 1.11 * $offset}]]
+    }
+    append text [format "return_weight_step_mv = %.3f\n" [expr {0.346 + 0.101 * $offset}]]
+    dict set desired_logs $corner $text
+}
+
 set extracted_cells "* The cells of bench slice\n* kilnull_correlator, extracted by the project\n* kilnull_correlator\n* kilnull_bias\n"
 set schematic_cells "* The cells of bench vga\n* kilnull_bias\n* kilnull_vga\n"
 
 # A run folder: values.csv, table.md with each row's status, the run
 # folders' cells and the slice deck; sweeps, pending list and pictures beside
 proc write_run {name lines statuses} {
-    global scratch abouts benches slice_deck extracted_cells schematic_cells
+    global scratch abouts benches slice_deck extracted_cells schematic_cells desired_logs
     set spec [file join $scratch $name spec]
     file delete -force [file join $scratch $name]
     write_file [file join $spec values.csv] "row,where,value,unit,netlist\n[join $lines \n]\n"
@@ -84,8 +97,12 @@ proc write_run {name lines statuses} {
     write_file [file join $spec slice_weak tt_sample_1 cells.spice] $extracted_cells
     write_file [file join $spec slice_track tt run.sp] [string map {release=3u release=1.8u fast_on=1 fast_on=0} $slice_deck]
     write_file [file join $spec slice_track tt cells.spice] $extracted_cells
-    write_file [file join $spec slice_desired tt run.sp] [string map {leak_ua=32 "leak_ua=32 desired_ua=3.2" release=1.8u release=2u fast_end=4.8u fast_end=4.4u} $slice_deck]
+    write_file [file join $spec slice_desired tt run.sp] [string map {leak_ua=32 "leak_ua=32 desired_ua=3.2" release=1.8u release=2u
+        fast_end=4.8u "fast_end=4.4u return_at=22.4u" 6.6u 25.4u} $slice_deck]
     write_file [file join $spec slice_desired tt cells.spice] $extracted_cells
+    dict for {corner text} $desired_logs {
+        write_file [file join $spec slice_desired $corner post.log] $text
+    }
     write_file [file join $spec vga tt cells.spice] $schematic_cells
     write_file [file join $scratch $name noise_spec noise_spectrum tt_sample_2 cells.spice] $extracted_cells
     write_file [file join $scratch $name noise_spec noise_spectrum tt_sample_1 cells.spice] $extracted_cells
@@ -209,6 +226,53 @@ test datasheet-no-desired-tone {a desired-tone deck without its tone fails} -bod
     write_file [file join $folder spec slice_desired tt run.sp] $slice_deck
     lassign [generate $folder] code output text
     list $code [string match "*slice_desired deck sets no desired_ua*" $output]
+} -result {1 1}
+
+test datasheet-desired-figures {the desired-tone figures land under their corners, and the text gives the return} -body {
+    lassign [generate [write_run desired $samples $statuses]] code output text
+    list $code [cell $text cancel_db 1] [cell $text cancel_db 2] [cell $text change_cost_db 3] [cell $text desired_loss_track_db 2] \
+        [cell $text image_track_db 4] [cell $text return_weight_step_mv 1] [cell $text return_weight_step_mv 4] \
+        [string match "*returns to the fast range at 22.4 us and ends the record at 25.4 us.*" [regsub -all {\s+} $text " "]] \
+        [string match "*Only ``change_cost_db`` is judged, by the row ``range_change_desired`` above*" [regsub -all {\s+} $text " "]]
+} -result {0 dB 65.37 19.33 -0.01 49.40 mV 0.548 1 1}
+
+test datasheet-desired-no-log {a corner without its post.log fails} -body {
+    set folder [write_run nolog $samples $statuses]
+    file delete [file join $folder spec slice_desired ss_cold post.log]
+    lassign [generate $folder] code output text
+    list $code [string match "*cannot read *slice_desired/ss_cold/post.log*" $output] $text
+} -result {1 1 {}}
+
+test datasheet-desired-no-figure {a post.log without a figure fails} -body {
+    set folder [write_run nofigure $samples $statuses]
+    set path [file join $folder spec slice_desired ff_hot post.log]
+    write_file $path [regsub {image_track_db = [^\n]*\n} [read_file $path] ""]
+    lassign [generate $folder] code output text
+    list $code [string match "*slice_desired/ff_hot/post.log has no image_track_db*" $output] $text
+} -result {1 1 {}}
+
+test datasheet-desired-garbled {a post.log line that is not name = number fails} -body {
+    set folder [write_run garbledlog $samples $statuses]
+    set path [file join $folder spec slice_desired tt post.log]
+    write_file $path [string map {"image_fast_db = 33.76" "image_fast_db = n/a"} [read_file $path]]
+    lassign [generate $folder] code output text
+    list $code [string match "*slice_desired/tt/post.log line 13 cannot be read*image_fast_db = n/a*" $output] $text
+} -result {1 1 {}}
+
+test datasheet-desired-message {a message line in a post.log fails} -body {
+    set folder [write_run messagelog $samples $statuses]
+    set path [file join $folder spec slice_desired ss_cold post.log]
+    write_file $path "[read_file $path]slice: column wq is missing from slice.dat\n"
+    lassign [generate $folder] code output text
+    list $code [string match "*slice_desired/ss_cold/post.log line 17 cannot be read*" $output]
+} -result {1 1}
+
+test datasheet-desired-no-return {a desired-tone deck without its return fails} -body {
+    set folder [write_run noreturn $samples $statuses]
+    set path [file join $folder spec slice_desired tt run.sp]
+    write_file $path [string map {" return_at=22.4u" ""} [read_file $path]]
+    lassign [generate $folder] code output text
+    list $code [string match "*slice_desired deck sets no return_at*" $output]
 } -result {1 1}
 
 test datasheet-no-sweeps {missing sweeps fail} -body {

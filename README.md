@@ -1,6 +1,6 @@
 # kilnull
 
-kilnull is a baseband self-interference canceller slice for IHP SG13G2 full-duplex receivers. It is one receive path of an analog sign-data LMS canceller, and it nulls transmitter leakage at the receiver's baseband summing node. Two Gilbert-cell VGAs weight the I and Q reference tones and inject their currents into the virtual ground of a fully differential TIA, where the leakage arrives through the receiver's source resistance. The TIA output is the residual. Each weight is held on an OTA-C integrator driven by a chopper correlator: a limiter squares the reference, the square wave drives a passive mixer, and the residual reaches the mixer through a coupling capacitor and a source follower. The residual is therefore multiplied by the sign of its reference, and each integrator moves its weight until the residual has no component in phase with that reference. The fast pin selects fast acquisition or slow tracking. A change to tracking anneals: the rate falls to the tracking rate over about 6 us, so the ripple that the receiver's own signal puts on the weights in the fast range is not frozen into a weight error.
+kilnull is a baseband self-interference canceller slice for IHP SG13G2 full-duplex receivers. It is one receive path of an analog sign-data LMS canceller, and it nulls transmitter leakage at the receiver's baseband summing node. Two Gilbert-cell VGAs weight the I and Q reference tones and inject their currents into the virtual ground of a fully differential TIA, where the leakage arrives through the receiver's source resistance. The TIA output is the residual. Each weight is held on an OTA-C integrator driven by a chopper correlator: a limiter squares the reference, the square wave drives a passive mixer, and the residual reaches the mixer through a coupling capacitor and a source follower. The residual is therefore multiplied by the sign of its reference, and each integrator moves its weight until the residual has no component in phase with that reference. The fast pin selects fast acquisition or slow tracking. A change to tracking anneals: the rate falls to the tracking rate over 10 to 15 us, so the ripple that the receiver's own signal puts on the weights in the fast range is not frozen into a weight error.
 
 The circuit is hand-written SPICE on sg13_hv devices at 3.3 V, with the kit's rppd, rsil and cap_cmim.
 
@@ -133,7 +133,7 @@ The integrator is two cells so that integrator_loop can break the OTA's loops be
 | reference tones | 5 MHz, 400 mVppd, 1.5 V common mode, through 500 Ohm per side |
 | leakage | floating Thevenin source between rxp and rxn, 2 kOhm per side, 30 degrees from I, 32 uA per side (strong) or 3.2 uA (weak) |
 | desired tone | slice_desired only: 3.2 uA per side at 4 MHz, its voltage in series with the leakage's inside the same 2 kOhm per side |
-| supply and controls | ramp of 0.2 us; slice: clear high until 3.0 us, fast range until 5.4 us, tracking until 7.2 us; slice_weak: the same 1.2 us earlier (release at 1.8 us, end at 6.0 us); slice_track: tracking from the release at 1.8 us until 6.8 us; slice_desired: release at 2.0 us, fast range until 4.4 us, tracking until 13.4 us |
+| supply and controls | constant supply, and each record starts from the operating point with clear high; every tone starts 16.7 ns into its cycle, at the leakage's zero crossing; slice and slice_weak: clear high until 0.8 us, fast range until 3.2 us, tracking until 5.0 us; slice_track: tracking from the release at 0.8 us until 5.8 us; slice_desired: release at 1.2 us, fast range until 3.6 us, tracking until 21.6 us, fast range again until 24.6 us |
 | outputs | 0.3 pF per side |
 | controls | 1 ns edges through 100 Ohm |
 
