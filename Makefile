@@ -71,10 +71,10 @@ sweeps:
 
 # what CI runs
 # The tests and the configurations run side by side. The slice configuration
-# takes all cores but one and the drawn blocks' configurations one each,
-# because three times as many runs as cores took a quarter more CPU time.
-CORES := $(shell nproc)
-SLICE_JOBS := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+# takes every core and each drawn block's configuration one, and these end
+# within minutes. Three times as many runs as cores had cost a quarter more
+# CPU time.
+SLICE_JOBS := $(shell nproc)
 
 check:
 	$(MAKE) -j3 merged
