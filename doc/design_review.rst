@@ -544,10 +544,10 @@ Cases 31 and 34 concern the residual floor and are not part of this change.
        project's row range_change_cost at every corner with the samples (at
        most 10 dB). The kick is real with a desired tone present: the bank
        takes the virtual grounds' instantaneous ripple as charge at the join
-       and the weights step by about 2 mV. It sets range_change_desired at
-       11.33, 9.80 and 11.03 dB (tt, ss_cold, ff_hot), which stays in
-       signoff/pending after three recorded attempts (Design failures,
-       section Slice).
+       and the weights step by about 2 mV. With it range_change_desired
+       reads 10.23, 13.67 and 7.66 dB (tt, ss_cold, ff_hot, clean-clone run
+       of commit fb08e5a) and stays in signoff/pending after three recorded
+       attempts (Design failures, section Slice).
      - range_change_desired and range_change_cost; tests of a 150 ns kick,
        a 2.5 us step and a step at the change. Exist.
    * - B33
@@ -578,7 +578,11 @@ Cases 31 and 34 concern the residual floor and are not part of this change.
        saving was named before the longer records went in: every slice
        record now starts from an operating point with clear held high,
        after a comparison at every corner with the samples (Simulation
-       settings). integrator_anneal runs with a 5 ns step limit.
+       settings), and integrator_anneal runs with a 5 ns step limit. The
+       clean-clone runs of commits bd9fdbe and fb08e5a took 168.2 and
+       166.4 CPU-minutes, under the ceiling, and 33.5 and 31.5 minutes on
+       8 cores, over the 30 minutes aimed at (Design failures, section
+       Benches).
      - the README's Simulation time and Simulation settings. Exist.
    * - B36
      - A lever on the residual floor that moves the notch's zeta (the TIA's

@@ -300,12 +300,17 @@ Kick at the change with a desired tone (three attempts, slice_desired, every cor
   The kick's size follows the ripple's value at the change, so it depends on
   the desired tone's phase there: at ff_hot the triangles read a cost of
   12.7 dB with the tone at 181 degrees, against 11.03 dB for the row's
-  figure at the bench's phase (Design review, B33). The row stays in
-  signoff/pending with its best figure. Removing the kick
-  needs a join that moves the bank's plates from vcm to the virtual grounds
-  over a time long against the 1 MHz offset, with the input path joining in
-  step so that R C holds. That changes the integrator's architecture and
-  needs its own review before it is built.
+  figure at the bench's phase (Design review, B33). On the decks that start
+  from an operating point, where the change meets the desired tone at
+  another phase, the row reads 10.23, 13.67 and 7.66 dB at tt, ss_cold and
+  ff_hot (clean-clone run of commit fb08e5a). There the kick reads 0.73 and
+  1.26 mV on the first triangle at tt and ss_cold, and what the anneal leaves
+  0.32, 0.19 and 0.44 mV, 4.0 to 7.6 dB. The row stays in signoff/pending
+  with its best figure. Removing the kick needs a join that moves the bank's
+  plates from vcm to the virtual grounds over a time long against the 1 MHz
+  offset, with the input path joining in step so that R C holds. That
+  changes the integrator's architecture and needs its own review before it
+  is built.
 
 Mismatch samples moved when the network grew (every corner)
   After the annealing path was added, the fast-range cancellation of the
@@ -504,6 +509,19 @@ CI over its CPU ceiling (clean-clone run of commit b34c86b)
   Simulation settings). The slice configuration now runs on all cores but
   one and each drawn block's configuration on one, and the next clean-clone
   run (commit b0d4756) took 1491 s and 154.6 CPU-minutes.
+
+CI over its 30-minute aim (clean-clone runs of commits bd9fdbe and fb08e5a)
+  With slice_desired's record at 24.6 us, the clean-clone .ci/run took
+  2008 s, 33.5 minutes on 8 cores, within the 180 CPU-minute ceiling
+  (168.2). The rows' stage of the slice configuration took 1528 s. Its runs
+  with mismatch samples start first, and slice_desired's three runs, about
+  10 CPU-minutes each, started some 800 s into it and ended it, while the
+  drawn blocks' configurations had freed a core after a few minutes. The
+  slice configuration now takes every core and range_change_desired is the
+  first of the project's rows, and the next run (commit fb08e5a) took 1892 s
+  (31.5 minutes), still over the aim. A shorter record needs a shorter
+  anneal at ss_cold, which anneals 1.56 times as long as ff_hot (section
+  Slice), or KLU back in slice_desired once its stops are understood.
 
 No operating point without mismatch (tt, ss_cold)
   The first slice decks that started from an operating point, by gmin

@@ -229,14 +229,14 @@ limit). tia_loop gained nothing and keeps the default solver.
 CPU time of each bench
 ----------------------
 
-The table gives each bench's and each planted fault's CPU time in the
-clean-clone .ci/run of commit b0d4756 (154.6 CPU-minutes by GNU time, 24.8
-minutes on 8 cores). It was read from /proc while that run ran, by adding up
-the CPU time of every simulator, post script and model process by the run
-folder that it worked in, so a process shorter than the half-second poll is
-missed. The table adds up to 151.1 minutes. The tests and signoff's own
-processes took about 1.2 more, and the rest of the 154.6, about 2.3 minutes,
-went to DRC, LVS, the extraction of the drawn cells and what the poll missed.
+The table gives each bench's and each planted fault's ngspice CPU time in the
+clean-clone .ci/run of commit fb08e5a (166.4 CPU-minutes of user time by GNU
+time, 31.5 minutes on 8 cores). It was read from /proc while that run ran, by
+adding up the CPU time of every ngspice process by the run folder that it
+worked in, so the model bench's Icarus runs and the post scripts are not in
+it. The table adds up to 156.6 minutes. The rest, about 10 minutes, went to
+those, the tests, signoff's own processes, DRC, LVS and the extraction of the
+drawn cells.
 
 .. list-table::
    :header-rows: 1
@@ -247,79 +247,81 @@ went to DRC, LVS, the extraction of the drawn cells and what the poll missed.
      - Runs
      - CPU minutes
    * - kilnull
+     - slice_desired
+     - 3
+     - 30.5
+   * - kilnull
      - slice
      - 12
-     - 32.7
-   * - kilnull
-     - model
-     - 3
-     - 21.8
+     - 23.7
    * - kilnull
      - slice_weak
      - 9
-     - 18.7
+     - 18.0
    * - kilnull
      - fault range_switch_wrong_phase (model)
      - 3
-     - 16.2
+     - 15.8
    * - kilnull
-     - slice_desired
+     - model
      - 3
-     - 9.5
+     - 15.5
    * - kilnull
      - vga
      - 12
-     - 9.4
+     - 9.7
    * - kilnull
      - integrator_loop
      - 9
-     - 7.0
-   * - kilnull
-     - slice_track
-     - 3
-     - 5.9
+     - 8.3
    * - kilnull
      - fault fast_pin_tied_high (slice_track)
      - 3
-     - 5.8
+     - 6.3
    * - kilnull
-     - tia_loop
-     - 9
-     - 4.5
+     - slice_track
+     - 3
+     - 6.1
    * - kilnull
      - startup
      - 9
-     - 4.4
+     - 5.4
+   * - kilnull
+     - tia_loop
+     - 9
+     - 4.7
    * - kilnull
      - fault startup_gate_wrong_node (startup)
      - 9
-     - 2.3
+     - 4.0
    * - kilnull
      - noise
      - 9
-     - 1.8
-   * - kilnull_integrator
-     - fault anneal_bias_on_ground (integrator_anneal)
-     - 3
-     - 3.5
-   * - kilnull_integrator
-     - integrator_anneal
-     - 3
-     - 3.0
+     - 1.5
    * - kilnull_integrator
      - integrator
      - 3
-     - 2.4
+     - 2.5
+   * - kilnull_integrator
+     - integrator_anneal
+     - 3
+     - 1.3
+   * - kilnull_integrator
+     - fault anneal_bias_on_ground (integrator_anneal)
+     - 3
+     - 1.0
    * - kilnull_correlator
      - correlator
      - 3
      - 2.2
 
-A clean-clone run of commit b34c86b, with the three configurations each on
-every core, took 193.4 CPU-minutes: the slice bench alone 35.2 minutes
-against 32.7 here, and integrator_loop 11.5 against 7.0, because three times
-as many runs as cores shared the machine. `make check` now gives the slice
-configuration all cores but one and each drawn block's configuration one.
+slice_desired's record grew from 13.4 to 24.6 us for the longer anneal and
+the return to the fast range, and without KLU each run takes about
+10 CPU-minutes. The operating point in place of the power-up cut the other
+slice decks by 10 to 25%. The clean-clone run of commit b34c86b, with the
+three configurations each on every core, had taken a quarter more CPU time
+for the same benches, so `make check` gives each drawn block's
+configuration one core.
 
 integrator_anneal step limit
 ----------------------------
@@ -337,7 +339,8 @@ Clean-clone runs
 
 Each change is judged on the worst of its clean-clone runs (`.ci/run` in a
 fresh clone with an empty HOME and ../shared beside it, timed by GNU time on
-the 8-core development machine). The README gives the latest. Earlier runs:
+the 8-core development machine, CPU time as user time). The README gives the
+latest.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +376,17 @@ the 8-core development machine). The README gives the latest. Earlier runs:
      - 1428 s
      - 142.8 min
      - README only
+   * - bd9fdbe
+     - 2008 s
+     - 168.2 min
+     - the range change on triangular windows, the 1 pF anneal, slice
+       records from an operating point, the slice configuration on seven
+       cores
+   * - fb08e5a
+     - 1892 s
+     - 166.4 min
+     - the slice configuration on every core and range_change_desired first
+       among the project's rows, same values as bd9fdbe
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times
