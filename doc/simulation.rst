@@ -134,7 +134,11 @@ DC path (Design failures, section Benches). A 1 pS shunt from every node to
 ground (gshunt) took two runs through that had stopped at refip. The record
 holds the TIA output common mode (outcm), and the deck writes no record unless
 it stays within 0.3 V of 1.8 V over the whole transient, which rules out the
-TIA's latched state with both outputs at vss.
+TIA's latched state with both outputs at vss. No sign-off bench now powers the
+whole slice up with its tones present. The startup bench powers the
+self-biased blocks up alone, and the last records of the whole slice's
+power-up, with and without a desired tone, are those of the clean-clone run of
+commit 3b9a2a9.
 
 The change was compared with `signoff sim signoff/kilnull.toml slice
 slice_weak slice_track slice_desired --samples 3`, once on the netlists and
