@@ -142,11 +142,11 @@ commit 3b9a2a9.
 
 The change was compared with `signoff sim signoff/kilnull.toml slice
 slice_weak slice_track slice_desired --samples 3`, once on the netlists and
-decks of commit 3b9a2a9 and once on commit dbbb654 with the new decks. The
-two netlists differ only in the anneal node's capacitor, which the fast range
-does not see, so the fast-range figures compare the decks, while the
-range-change figures also carry the slower anneal. The table gives the
-largest change of each figure.
+decks of commit 3b9a2a9 and once with the decks of commit bd9fdbe (slice_desired
+then still with KLU, and so not compared). The two netlists differ only in the
+anneal node's capacitor, which the fast range does not see, so the fast-range
+figures compare the decks, while the range-change figures also carry the
+slower anneal. The table gives the largest change of each figure.
 
 .. list-table::
    :header-rows: 1
