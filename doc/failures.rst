@@ -519,7 +519,9 @@ CI over its 30-minute aim (clean-clone runs of commits bd9fdbe and fb08e5a)
   drawn blocks' configurations had freed a core after a few minutes. The
   slice configuration now takes every core and range_change_desired is the
   first of the project's rows, and the next run (commit fb08e5a) took 1892 s
-  (31.5 minutes), still over the aim. A shorter record needs a shorter
+  (31.5 minutes), still over the aim. A third run, of commit f8ed0f8 with
+  documents changed only, took 2363 s and 183.1 CPU-minutes, over the CPU
+  ceiling too, on the same work. A shorter record needs a shorter
   anneal at ss_cold, which anneals 1.56 times as long as ff_hot (section
   Slice), or KLU back in slice_desired once its stops are understood.
 

@@ -391,6 +391,10 @@ latest.
      - 166.4 min
      - the slice configuration on every core and range_change_desired first
        among the project's rows, same values as bd9fdbe
+   * - f8ed0f8
+     - 2363 s
+     - 183.1 min
+     - documents only after fb08e5a, same verdicts; every stage slower
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times
