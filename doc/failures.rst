@@ -510,7 +510,7 @@ CI over its CPU ceiling (clean-clone run of commit b34c86b)
   one and each drawn block's configuration on one, and the next clean-clone
   run (commit b0d4756) took 1491 s and 154.6 CPU-minutes.
 
-CI over its 30-minute aim (clean-clone runs of commits bd9fdbe and fb08e5a)
+CI over its 30-minute aim and its CPU ceiling (clean-clone runs of commits bd9fdbe, fb08e5a and f8ed0f8)
   With slice_desired's record at 24.6 us, the clean-clone .ci/run took
   2008 s, 33.5 minutes on 8 cores, within the 180 CPU-minute ceiling
   (168.2). The rows' stage of the slice configuration took 1528 s. Its runs

@@ -69,7 +69,7 @@ A real-number SystemVerilog model of the slice (model/) carries the records that
 
 ## Simulation time
 
-The whole `.ci/run` of commit fb08e5a on a clean clone with an empty HOME took 1892 s on the 8-core machine where the project is developed (31.5 minutes, 166.4 CPU-minutes of user time by GNU time, and about one minute of system time). The clean-clone run of commit bd9fdbe, the same work with the slice configuration on seven cores, took 2008 s (33.5 minutes, 168.2 CPU-minutes) and is the worst of this change. Both stay under the ceiling of 180 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes (roughly 90 minutes there, an estimate that was not run), and both are over the 30 minutes aimed at on 8 cores. A third clean-clone run, of commit f8ed0f8 (documents only after fb08e5a, same verdicts), took 2363 s (39.4 minutes) and 183.1 CPU-minutes, over the ceiling, with every stage slower on the same work, so the worst of this change is over both budgets. The `signoff run` of signoff/kilnull.toml takes most of it, 1479 s for its rows and 400 s for its three planted faults. slice_desired's three runs take about 10 CPU-minutes each and start only after every run with mismatch samples, so they end the rows' stage (Design failures, section Benches). Simulation settings tables each bench's CPU time and keeps the earlier clean-clone runs.
+The whole `.ci/run` of commit fb08e5a on a clean clone with an empty HOME took 1892 s on the 8-core machine where the project is developed (31.5 minutes, 166.4 CPU-minutes of user time by GNU time, and about one minute of system time). The clean-clone run of commit bd9fdbe, the same work with the slice configuration on seven cores, took 2008 s (33.5 minutes, 168.2 CPU-minutes). Both stay under the ceiling of 180 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes (roughly 90 minutes there, an estimate that was not run), and both are over the 30 minutes aimed at on 8 cores. A third clean-clone run, of commit f8ed0f8 (documents only after fb08e5a, same verdicts), took 2363 s (39.4 minutes) and 183.1 CPU-minutes, over the ceiling, with every stage slower on the same work, so the worst of this change is over both budgets. The `signoff run` of signoff/kilnull.toml takes most of it, 1479 s for its rows and 400 s for its three planted faults. slice_desired's three runs take about 10 CPU-minutes each and start only after every run with mismatch samples, so they end the rows' stage (Design failures, section Benches). Simulation settings tables each bench's CPU time and keeps the earlier clean-clone runs.
 
 ## Running
 
