@@ -51,7 +51,8 @@ set out_path [file normalize [dict get $options -out]]
 
 # rows and corners
 set limits_path [file join $root signoff kilnull.limits.toml]
-set config_path [file join $root signoff kilnull.toml]
+# the project's own rows, which signoff/kilnull.toml includes before the limits
+set config_path [file join $root signoff rows kilnull_project.toml]
 foreach path [list $limits_path $config_path] {
     read_text $path
 }

@@ -486,9 +486,16 @@ KLU with a 2 ns step stopped a desired-tone run (ff_hot)
   range, twice in the same place, on the merged extraction (trial runs of
   the worst-phase check on commit dbbb654). At 181 degrees and at 0, 90 and
   270 degrees it completed, and so did every slice_desired run at the three
-  corners. It is the failure seen before on the schematic, and the sign-off
-  decks keep both settings because every run of theirs has completed. A run
-  that stops gives no figure, and its row fails.
+  corners. It is the failure seen before on the schematic. A run that stops
+  gives no figure, and its row fails.
+  Once the slice decks started from an operating point, the sign-off deck
+  itself stopped the same way at ff_hot with the desired tone at 0 degrees,
+  at 23.17 us, after the return to the fast range, with the step at
+  2.5e-21 s. Rerun on the deck of commit 499cda9 (its sign-off run folder
+  copied, `option klu` added) it stopped at the same time, while tt and
+  ss_cold completed in 566 and 537 s of CPU time, against 678 s at tt
+  without KLU. slice_desired runs without KLU, and the other slice decks,
+  every run of which has completed, keep it.
 
 KLU and a 2 ns step in the correlator deck moved the model (tt)
   To cut the model bench's time, its correlator deck was tried with the

@@ -4,9 +4,11 @@ Simulation settings
 Every run uses gear integration with a relative tolerance of 1e-4, from the
 [spice] options of the sign-off configurations. The slice decks (slice,
 slice_weak, slice_track, slice_desired and the model bench's own slice run)
-lower it to 1e-3 and add KLU and a 2 ns step limit in their control block
-(benches/slice_control.inc), because they dominate the sign-off run and the
-figures of their mismatch samples do not move with these settings.
+lower it to 1e-3 and add a 2 ns step limit in their control block
+(benches/slice_control.inc), and all but slice_desired add KLU (Design
+failures, section Slice, entry KLU with a 2 ns step stopped a desired-tone
+run), because they dominate the sign-off run and the figures of their
+mismatch samples do not move with these settings.
 
 The comparison below was run on the slice bench at tt with two mismatch
 samples, the correlator and the integrator simulated from their extracted and
@@ -326,6 +328,30 @@ slice decks by 10 to 25%. The clean-clone run of commit b34c86b, with the
 three configurations each on every core, had taken a quarter more CPU time
 for the same benches, so `make check` gives each drawn block's
 configuration one core.
+
+Order of the runs
+-----------------
+
+signoff starts a configuration's runs in the order of its rows, the rows of
+included files first, and starts as many at once as it has jobs. In the
+clean-clone run of commit fb08e5a (read from the run folders' file times) the
+slice configuration's rows' stage took 1472 s on 8 cores. The locked rows came
+first, and slice_desired's three runs, the longest at about 10 minutes each,
+started only 793 s in. From 835 s on they were the only runs left, so five
+cores stood idle for the last 636 s. The project's own rows now stand in
+signoff/rows/kilnull_project.toml, which signoff/kilnull.toml includes before
+the locked limits, with range_change_desired first, so slice_desired's runs
+start at once. The runs of that stage add up to 8370 s of run time (each
+run's first to last file time), 1046 s on 8 cores if none waited. The
+planted faults run after the rows, in 400 s, as long as the model bench's
+three runs under the fault range_switch_wrong_phase.
+
+The model bench's correlator deck, the longest of its four characterisation
+decks, runs with KLU and keeps its 0.5 ns step limit: 132 s of CPU time
+against 163 s at tt (`ngspice -b` on the deck that the sign-off run of
+fb08e5a wrote, alone on the machine), with the offsets that it reads within
+0.7 uV of the default solver's. With KLU and a 2 ns limit the offsets had
+moved by 16 uV (Design failures).
 
 integrator_anneal step limit
 ----------------------------

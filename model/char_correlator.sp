@@ -46,6 +46,10 @@ cloadn outn 0 0.3p
 set num_threads=1
 save v(outp) v(outn) v(cip) v(cin) v(cqp) v(cqn) v(refip) v(refin) v(xcor_i.folp) v(xcor_i.foln)
 option reltol=1e-3
+* KLU alone, with the 0.5 ns limit kept (a 2 ns limit moved the offsets that
+* this deck reads, Design failures): 132 s of CPU time against 163 s at tt,
+* the offsets within 0.7 uV of the default solver's.
+option klu
 tran 0.25n 3.6u 0 0.5n uic
 
 * each window: residual, I follower and I reference phasors, both outputs' means
