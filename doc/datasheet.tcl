@@ -51,8 +51,7 @@ set out_path [file normalize [dict get $options -out]]
 
 # rows and corners
 set limits_path [file join $root signoff kilnull.limits.toml]
-# the project's own rows, which signoff/kilnull.toml includes before the limits
-set config_path [file join $root signoff rows kilnull_project.toml]
+set config_path [file join $root signoff kilnull.toml]
 foreach path [list $limits_path $config_path] {
     read_text $path
 }

@@ -31,7 +31,7 @@ foreach line [lrange $lines 1 end] {
 
 # rows that share a figure share its runs (a stretch row runs without
 # mismatch where its specification row runs with samples only)
-set rows [concat [read_rows [file join $root signoff kilnull.limits.toml]] [read_rows [file join $root signoff rows kilnull_project.toml]]]
+set rows [concat [read_rows [file join $root signoff kilnull.limits.toml]] [read_rows [file join $root signoff kilnull.toml]]]
 foreach row $rows {
     set figure [dict get $row figure]
     if {[info exists by_row([dict get $row name])]} {

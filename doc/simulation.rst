@@ -332,19 +332,20 @@ configuration one core.
 Order of the runs
 -----------------
 
-signoff starts a configuration's runs in the order of its rows, the rows of
-included files first, and starts as many at once as it has jobs. In the
-clean-clone run of commit fb08e5a (read from the run folders' file times) the
-slice configuration's rows' stage took 1472 s on 8 cores. The locked rows came
-first, and slice_desired's three runs, the longest at about 10 minutes each,
-started only 793 s in. From 835 s on they were the only runs left, so five
-cores stood idle for the last 636 s. The project's own rows now stand in
-signoff/rows/kilnull_project.toml, which signoff/kilnull.toml includes before
-the locked limits, with range_change_desired first, so slice_desired's runs
-start at once. The runs of that stage add up to 8370 s of run time (each
-run's first to last file time), 1046 s on 8 cores if none waited. The
-planted faults run after the rows, in 400 s, as long as the model bench's
-three runs under the fault range_switch_wrong_phase.
+signoff starts a configuration's runs in the order of its rows, and starts as
+many at once as it has jobs. The rows of the locked limits come first,
+whatever the order of the included files: with the project's rows moved into
+a file included before the limits (commit bbcbb2c), the clean-clone run still
+started the sample runs of the locked rows first, and it was stopped after
+9 minutes. In the clean-clone run of commit fb08e5a
+(read from the run folders' file times) the slice configuration's rows' stage
+took 1472 s on 8 cores. slice_desired's three runs, the longest at about
+10 minutes each, started 793 s in, and from 835 s on they were the only runs
+left, so five cores stood idle for the last 636 s. The runs of that stage add
+up to 8370 s of run time (each run's first to last file time), 1046 s on
+8 cores if none waited. The planted faults run after the rows, in 400 s, as
+long as the model bench's three runs under the fault
+range_switch_wrong_phase.
 
 The model bench's correlator deck, the longest of its four characterisation
 decks, runs with KLU and keeps its 0.5 ns step limit: 132 s of CPU time

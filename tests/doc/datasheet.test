@@ -23,7 +23,7 @@ proc read_file {path} {
 
 set abouts {}
 set benches {}
-foreach path [list [file join $root signoff kilnull.limits.toml] [file join $root signoff rows kilnull_project.toml]] {
+foreach path [list [file join $root signoff kilnull.limits.toml] [file join $root signoff kilnull.toml]] {
     foreach row [read_rows $path] {
         dict set abouts [dict get $row name] [dict get $row about]
         dict set benches [dict get $row name] [lindex [split [dict get $row figure] .] 0]

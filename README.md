@@ -93,7 +93,7 @@ The project needs these tools:
 - Icarus Verilog (iverilog and vvp) for the slice model, its testbench and the model bench.
 - For `make datasheet` only, matplotlib from PyPI, which the target installs into build/venv-plots.
 
-signoff/kilnull.limits.toml is an unchanged copy of the locked limits, and `signoff run` compares it with the lock. signoff/kilnull.toml includes it and lists the cells and benches; the project's own rows stand in signoff/rows/kilnull_project.toml, which it includes first, because signoff starts the runs in the order of the rows and slice_desired's are the longest. The drawn cells also have configurations of their own (signoff/kilnull_correlator.toml and signoff/kilnull_integrator.toml, kind analog) with DRC, LVS and one row on each block alone. In signoff/kilnull.toml they are simulated from Magic's extraction with the fingers of each transistor merged by layout/merge.tcl, because with a transistor for every finger the slice transient ran about three times slower. What is not met or not built yet is listed in signoff/pending with its reason, and `make check` prints that list.
+signoff/kilnull.limits.toml is an unchanged copy of the locked limits, and `signoff run` compares it with the lock. signoff/kilnull.toml includes it and lists the cells and benches. The drawn cells also have configurations of their own (signoff/kilnull_correlator.toml and signoff/kilnull_integrator.toml, kind analog) with DRC, LVS and one row on each block alone. In signoff/kilnull.toml they are simulated from Magic's extraction with the fingers of each transistor merged by layout/merge.tcl, because with a transistor for every finger the slice transient ran about three times slower. What is not met or not built yet is listed in signoff/pending with its reason, and `make check` prints that list.
 
 ## Ports of kilnull_slice
 
