@@ -71,20 +71,25 @@ sweeps:
 
 # what CI runs
 # The tests and the configurations run side by side. The slice configuration
-# takes every core and each drawn block's configuration one, and these end
-# within minutes. Three times as many runs as cores had cost a quarter more
-# CPU time.
+# takes every core and each drawn block's configuration one. Three times as
+# many runs as cores had cost a quarter more CPU time. The tests and the drawn
+# blocks' configurations run at a lower priority, so that they take less from
+# the slice configuration's first runs and more of the cores that it leaves
+# idle while its longest runs end (Simulation settings, section Order of the
+# runs). Niceness 5 still gives each of them about a quarter of a core on a
+# full machine, so none of their tools waits for long.
 SLICE_JOBS := $(shell nproc)
+LOW := nice -n 5
 
 check:
 	$(MAKE) -j3 merged
 	@status=0; \
 	mkdir -p build/check; rm -f build/check/*.status; \
-	{ tclsh tests/run.tcl >build/check/tests.log 2>&1; echo $$? >build/check/tests.status; } & \
+	{ $(LOW) tclsh tests/run.tcl >build/check/tests.log 2>&1; echo $$? >build/check/tests.status; } & \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		jobs=$$([ $$name = kilnull ] && echo $(SLICE_JOBS) || echo 1); \
-		{ $(SIGNOFF) run -j $$jobs $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; } & \
+		if [ $$name = kilnull ]; then jobs=$(SLICE_JOBS); low=; else jobs=1; low="$(LOW)"; fi; \
+		{ $$low $(SIGNOFF) run -j $$jobs $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; } & \
 	done; \
 	wait; \
 	echo "== tests"; \

@@ -347,12 +347,39 @@ up to 8370 s of run time (each run's first to last file time), 1046 s on
 long as the model bench's three runs under the fault
 range_switch_wrong_phase.
 
-The model bench's correlator deck, the longest of its four characterisation
-decks, runs with KLU and keeps its 0.5 ns step limit: 132 s of CPU time
-against 163 s at tt (`ngspice -b` on the deck that the sign-off run of
-fb08e5a wrote, alone on the machine), with the offsets that it reads within
-0.7 uV of the default solver's. With KLU and a 2 ns limit the offsets had
-moved by 16 uV (Design failures).
+Three changes shorten what comes before and after slice_desired's runs:
+
+- The model bench's correlator deck, the longest of its four
+  characterisation decks, runs with KLU and keeps its 0.5 ns step limit:
+  132 s of CPU time against 163 s at tt (`ngspice -b` on the deck that the
+  sign-off run of fb08e5a wrote, alone on the machine), with the offsets that
+  it reads within 0.7 uV of the default solver's. With KLU and a 2 ns limit
+  the offsets had moved by 16 uV (Design failures). At every corner
+  (`signoff sim signoff/kilnull.toml model -j 3`) track_ratio read 9.38, 9.31
+  and 9.50 and model_agreement 0.09, 0.15 and 0.57 dB at tt, ss_cold and
+  ff_hot, against 9.36, 9.36 and 9.48 and 0.13, 0.20 and 0.34 dB in the
+  sign-off run of fb08e5a.
+- The model bench then runs its four model runs side by side, each writing
+  its own record, instead of one after another. Alone on the machine at tt
+  the bench took 149 s against 178 s (`signoff sim signoff/kilnull.toml model
+  --corner tt`), with every printed figure the same. The planted fault
+  range_switch_wrong_phase runs this bench at every corner, and its three
+  runs had ended the faults' stage.
+- `make check` runs the tests and the two drawn blocks' configurations at
+  niceness 5, so that they take less from the slice configuration's first
+  runs and more of the cores that it leaves idle while slice_desired's runs
+  end. They need about 14 CPU-minutes in all.
+
+slice_desired itself stays without KLU. KLU with a 1.5 ns or 1 ns limit
+completed the first 11.5 or 9.5 us at every corner in the time that the
+default solver with the 2 ns limit takes for about 11 us, so neither is
+cheaper, and a 4 ns limit without KLU took as long as 2 ns at ss_cold
+(661 s) and stopped at tt and ff_hot with "timestep too small" at refip
+(trial runs on the decks of the sign-off run of fb08e5a, 0 degrees). With
+the trapezoidal rule and the 2 ns limit the runs took 40% less CPU time, but
+the fast range's residual without mismatch moved from 0.31 to 0.57 mV at
+ff_hot (cancel_db 66.10 to 60.77 dB), and with it the row's figure, so the
+decks keep gear integration.
 
 integrator_anneal step limit
 ----------------------------

@@ -418,15 +418,6 @@ proc char::main {} {
     set work [file join $folder model]
     set base [dict create params $path work $work leak_ua 32 leak_phase_deg 30 \
         ref_vppd [expr {2.0 * [dict get $params reference_amplitude]}] release_us 1.0]
-    if {[catch {model::run [dict merge $base [list fast_us $fast_us stop_us [expr {1.0 + $fast_us}]]]} fast]} {
-        char::fail $fast
-    }
-    if {[catch {model::run [dict merge $base [list fast_us $long_us stop_us [expr {1.0 + $long_us}]]]} fast_long]} {
-        char::fail $fast_long
-    }
-    if {[catch {model::run [dict merge $base [list fast_us 0.0 stop_us [expr {1.0 + $long_us}]]]} track]} {
-        char::fail $track
-    }
     set plain [dict remove $params vga_points]
     set linear {}
     foreach point [dict get $params vga_points] {
@@ -435,8 +426,29 @@ proc char::main {} {
     dict set plain vga_points $linear
     set plain_path [file join $folder model_no_hd3.params]
     char::write_params $plain_path $plain [dict create note "as model.params with the third-harmonic current removed"]
-    if {[catch {model::run [dict merge $base [list params $plain_path fast_us $fast_us stop_us [expr {1.0 + $fast_us}]]]} no_hd3]} {
-        char::fail $no_hd3
+    # the four runs side by side, each writing its own record, so that the
+    # bench ends about 25 s sooner (Simulation settings)
+    set runs {}
+    foreach {name given} [list \
+        fast [list fast_us $fast_us stop_us [expr {1.0 + $fast_us}]] \
+        fast_long [list fast_us $long_us stop_us [expr {1.0 + $long_us}]] \
+        track [list fast_us 0.0 stop_us [expr {1.0 + $long_us}]] \
+        no_hd3 [list params $plain_path fast_us $fast_us stop_us [expr {1.0 + $fast_us}]]] {
+        if {[catch {model::start $name [dict merge $base $given]} handle]} {
+            char::fail $handle
+        }
+        lappend char::running {*}[pid [lindex $handle 0]]
+        dict set runs $name $handle
+    }
+    dict for {name handle} $runs {
+        set processes [pid [lindex $handle 0]]
+        if {[catch {model::finish $handle} figures]} {
+            char::fail $figures
+        }
+        foreach process $processes {
+            set char::running [lsearch -all -inline -not -exact $char::running $process]
+        }
+        set $name $figures
     }
 
     set slice [char::finish_slice $slice_run]

@@ -69,23 +69,62 @@ proc model::options {given} {
     return $options
 }
 
+# vvp's arguments for a run that writes its record to the given path
+proc model::arguments {options record} {
+    set arguments [list +params=[file normalize [dict get $options params]] +record=$record]
+    foreach name {leak_ua leak_phase_deg ref_vppd release_us fast_us stop_us dt_ps} {
+        lappend arguments +$name=[dict get $options $name]
+    }
+    return $arguments
+}
+
 # Run the model once; returns the path of its record
 proc model::simulate {options} {
     set work [dict get $options work]
     set image [model::build $work]
     set record [file join $work model.dat]
     file delete -force $record
-    set arguments [list +params=[file normalize [dict get $options params]] +record=$record]
-    foreach name {leak_ua leak_phase_deg ref_vppd release_us fast_us stop_us dt_ps} {
-        lappend arguments +$name=[dict get $options $name]
-    }
-    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+    if {[catch {exec vvp -n $image {*}[model::arguments $options $record] 2>@1} output]} {
         error "model: the run failed\n$output"
     }
     if {![file exists $record]} {
         error "model: the run wrote no record\n$output"
     }
     return $record
+}
+
+# Start a run in the background, with its record named for it in the work
+# folder, so that several runs can share one image; model::finish waits for it
+proc model::start {name given} {
+    set options [model::options $given]
+    set work [dict get $options work]
+    set image [model::build $work]
+    set record [file join $work $name.dat]
+    set log [file join $work $name.log]
+    file delete -force $record $log
+    set pipe [open |[list vvp -n $image {*}[model::arguments $options $record] >$log 2>@1] w]
+    return [list $pipe $record $log $options]
+}
+
+# Wait for a run from model::start; returns its figures as model::run does
+proc model::finish {handle} {
+    lassign $handle pipe record log options
+    set status [catch {close $pipe} message]
+    set output ""
+    if {[file readable $log]} {
+        set in [open $log r]
+        set output [read $in]
+        close $in
+    }
+    if {$status} {
+        error "model: the run failed\n$message\n$output"
+    }
+    if {![file exists $record]} {
+        error "model: the run wrote no record\n$output"
+    }
+    set release [expr {1e-6 * [dict get $options release_us]}]
+    set stop [expr {1e-6 * [dict get $options stop_us]}]
+    return [model::measure $record $release $stop]
 }
 
 # Figures of a record, in mV, dB and us

@@ -137,6 +137,23 @@ test runner-procedure {model::run returns the figures as a dict} -body {
     lsort [dict keys $figures]
 } -result {model_cancel_db model_residual_mv model_settle_us model_uncancelled_mv}
 
+test runner-side-by-side {two runs started together give the figures that model::run gives one at a time} -body {
+    set given [dict create params [file join $cases typical.params] work [file join $scratch run] dt_ps 500]
+    set alone [model::run $given]
+    set first [model::start first $given]
+    set second [model::start second [dict merge $given {leak_ua 3.2}]]
+    set together [model::finish $first]
+    set weak [model::finish $second]
+    list [expr {$together eq $alone}] [file exists [file join $scratch run first.dat]] \
+        [file exists [file join $scratch run second.dat]] \
+        [expr {abs([dict get $weak model_uncancelled_mv] - 0.1 * [dict get $alone model_uncancelled_mv]) < 1.0}]
+} -result {1 1 1 1}
+
+test runner-side-by-side-fails {a background run that the model refuses fails when it is collected} -body {
+    set handle [model::start bad [dict create params [file join $cases unknown_name.params] work [file join $scratch run]]]
+    list [catch {model::finish $handle} message] [string match {*the run failed*unknown name*} $message]
+} -result {1 1}
+
 test runner-missing-file {the runner fails on a missing parameter file} -body {
     lassign [run_program tclsh [file join $root model run.tcl] -params [file join $cases none.params] \
         -work [file join $scratch run]] code output
