@@ -370,10 +370,10 @@ Three changes shorten what comes before and after slice_desired's runs:
   runs and more of the cores that it leaves idle while slice_desired's runs
   end. They need about 14 CPU-minutes in all.
 
-slice_desired itself stays without KLU. KLU with a 1.5 ns or 1 ns limit
-completed the first 11.5 or 9.5 us at every corner in the time that the
-default solver with the 2 ns limit takes for about 11 us, so neither is
-cheaper, and a 4 ns limit without KLU took as long as 2 ns at ss_cold
+slice_desired itself stays without KLU. In 5 minutes, six runs side by side,
+KLU with a 1.5 ns limit reached 11.0 to 11.9 us at the three corners and KLU
+with 1 ns 9.5 to 9.6 us, where the default solver with 2 ns averages 10.9 us
+(678 s for 24.6 us at tt), so neither is cheaper, and a 4 ns limit without KLU took as long as 2 ns at ss_cold
 (661 s) and stopped at tt and ff_hot with "timestep too small" at refip
 (trial runs on the decks of the sign-off run of fb08e5a, 0 degrees). With
 the trapezoidal rule and the 2 ns limit the runs took 40% less CPU time, but
