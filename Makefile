@@ -54,7 +54,8 @@ doc/kilnull_integrator.png: build/layout/kilnull_integrator_ota.gds build/layout
 crossed: merged
 	$(SIGNOFF) sim signoff/crossed/kilnull_crossed.toml vga tia_loop integrator_loop correlator integrator startup --out build/crossed
 
-# README results, plots and datasheet from the last signoff run of signoff/kilnull.toml
+# README results, plots and datasheet from the last signoff runs of
+# signoff/kilnull.toml and signoff/kilnull_desired.toml
 PLOTS_PYTHON := build/venv-plots/bin/python
 
 datasheet: merged
@@ -71,13 +72,15 @@ sweeps:
 
 # what CI runs
 # The tests and the configurations run side by side. The slice configuration
-# takes every core and each drawn block's configuration one. Three times as
-# many runs as cores had cost a quarter more CPU time. The tests and the drawn
-# blocks' configurations run at a lower priority, so that they take less from
-# the slice configuration's first runs and more of the cores that it leaves
-# idle while its longest runs end (Simulation settings, section Order of the
-# runs). Niceness 5 still gives each of them about a quarter of a core on a
-# full machine, so none of their tools waits for long.
+# takes every core, the desired-tone configuration one core for each of its
+# three runs, which last about 10 minutes and so start at once, and each drawn
+# block's configuration one. Three times as many runs as cores had cost a
+# quarter more CPU time. The tests and the drawn blocks' configurations run
+# at a lower priority, so that they take less from the slice configuration's
+# first runs and more of the cores that it leaves idle at its end (Simulation
+# settings, section Order of the runs). Niceness 5 still gives each of them
+# about a quarter of a core on a full machine, so none of their tools waits
+# for long.
 SLICE_JOBS := $(shell nproc)
 LOW := nice -n 5
 
@@ -88,7 +91,11 @@ check:
 	{ $(LOW) tclsh tests/run.tcl >build/check/tests.log 2>&1; echo $$? >build/check/tests.status; } & \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		if [ $$name = kilnull ]; then jobs=$(SLICE_JOBS); low=; else jobs=1; low="$(LOW)"; fi; \
+		case $$name in \
+		kilnull) jobs=$(SLICE_JOBS); low=;; \
+		kilnull_desired) jobs=3; low=;; \
+		*) jobs=1; low="$(LOW)";; \
+		esac; \
 		{ $$low $(SIGNOFF) run -j $$jobs $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; } & \
 	done; \
 	wait; \

@@ -1,5 +1,6 @@
-# Writes doc/datasheet.rst from the last `signoff run signoff/kilnull.toml`.
-# Usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-run words? ?-out datasheet.rst?
+# Writes doc/datasheet.rst from the last `signoff run` of signoff/kilnull.toml
+# and of signoff/kilnull_desired.toml.
+# Usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-desired values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-run words? ?-out datasheet.rst?
 
 package require csv
 
@@ -31,13 +32,14 @@ proc is_number {value} {
 # options
 set options [dict create \
     -values [file join $root build signoff kilnull spec values.csv] \
+    -desired [file join $root build signoff kilnull_desired spec values.csv] \
     -sweeps [file join $root doc sweeps.csv] \
     -pending [file join $root signoff pending] \
     -noise [file join $root build datasheet spec] \
-    -run "the last ``signoff run signoff/kilnull.toml``" \
+    -run "the last ``signoff run`` of signoff/kilnull.toml and signoff/kilnull_desired.toml" \
     -out [file join $root doc datasheet.rst]]
 if {[llength $argv] % 2} {
-    fail "usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-run words? ?-out datasheet.rst?"
+    fail "usage: tclsh doc/datasheet.tcl ?-values values.csv? ?-desired values.csv? ?-sweeps sweeps.csv? ?-pending file? ?-noise spec folder? ?-run words? ?-out datasheet.rst?"
 }
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
@@ -47,12 +49,15 @@ foreach {name value} $argv {
 }
 set values_path [file normalize [dict get $options -values]]
 set spec_folder [file dirname $values_path]
+set desired_values_path [file normalize [dict get $options -desired]]
+set desired_spec_folder [file dirname $desired_values_path]
 set out_path [file normalize [dict get $options -out]]
 
 # rows and corners
 set limits_path [file join $root signoff kilnull.limits.toml]
 set config_path [file join $root signoff kilnull.toml]
-foreach path [list $limits_path $config_path] {
+set desired_config_path [file join $root signoff kilnull_desired.toml]
+foreach path [list $limits_path $config_path $desired_config_path] {
     read_text $path
 }
 set corners [read_corners $limits_path]
@@ -68,7 +73,8 @@ foreach corner $corners {
     lappend corner_names [dict get $corner name]
 }
 set rows {}
-foreach path [list $limits_path $config_path] source {locked project} {
+foreach path [list $limits_path $config_path $desired_config_path] source {locked project project} \
+    config {kilnull kilnull kilnull_desired} {
     foreach row [read_rows $path] {
         if {![dict exists $row name] || ![dict exists $row figure]} {
             fail "a \[\[spec\]\] row of $path has no name or figure"
@@ -87,57 +93,61 @@ foreach path [list $limits_path $config_path] source {locked project} {
         }
         dict set row group $group
         dict set row bench $bench
+        dict set row config $config
         set row_of($name) $row
         lappend rows $name
     }
 }
 
-# values of the run: row,where,value,unit,netlist
-set lines [split [string trim [read_text $values_path]] \n]
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    fail "$values_path has an unexpected header"
-}
-set number 1
-foreach line [lrange $lines 1 end] {
-    incr number
-    if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
-        fail "$values_path line $number cannot be read: $line"
+# values of the two runs: row,where,value,unit,netlist; table.md beside each
+# says which rows that run had
+foreach values_path [list $values_path $desired_values_path] {
+    set lines [split [string trim [read_text $values_path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$values_path has an unexpected header"
     }
-    lassign $fields name where value unit netlist
-    if {![info exists row_of($name)]} {
-        fail "$values_path line $number names row $name, which no configuration has"
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+            fail "$values_path line $number cannot be read: $line"
+        }
+        lassign $fields name where value unit netlist
+        if {![info exists row_of($name)]} {
+            fail "$values_path line $number names row $name, which no configuration has"
+        }
+        if {![is_number $value]} {
+            fail "$values_path line $number: '$value' is not a finite number"
+        }
+        if {$unit ne [dict get $row_of($name) unit]} {
+            fail "$values_path line $number gives $name in '$unit', and the row is in '[dict get $row_of($name) unit]'"
+        }
+        if {![regexp {^([^ ,]+)( |,|$)} $where -> corner] || $corner ni $corner_names} {
+            fail "$values_path line $number: '$where' is at no corner of $limits_path"
+        }
+        if {$netlist ni {schematic configured layout}} {
+            fail "$values_path line $number: unknown netlist '$netlist'"
+        }
+        lappend values($name) [list $value $where]
     }
-    if {![is_number $value]} {
-        fail "$values_path line $number: '$value' is not a finite number"
-    }
-    if {$unit ne [dict get $row_of($name) unit]} {
-        fail "$values_path line $number gives $name in '$unit', and the row is in '[dict get $row_of($name) unit]'"
-    }
-    if {![regexp {^([^ ,]+)( |,|$)} $where -> corner] || $corner ni $corner_names} {
-        fail "$values_path line $number: '$where' is at no corner of $limits_path"
-    }
-    if {$netlist ni {schematic configured layout}} {
-        fail "$values_path line $number: unknown netlist '$netlist'"
-    }
-    lappend values($name) [list $value $where]
-}
 
-# table.md beside it says which rows the run had
-set table_path [file join $spec_folder table.md]
-set lines [split [string trim [read_text $table_path]] \n]
-if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
-    fail "$table_path has an unexpected header"
-}
-set number 2
-foreach line [lrange $lines 2 end] {
-    incr number
-    set cells [split [string map {"\\|" \x01} $line] |]
-    if {[llength $cells] != 10 || [string trim [lindex $cells 0]] ne "" || [string trim [lindex $cells end]] ne ""} {
-        fail "$table_path line $number cannot be read: $line"
+    set table_path [file join [file dirname $values_path] table.md]
+    set lines [split [string trim [read_text $table_path]] \n]
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+        fail "$table_path has an unexpected header"
     }
-    set about [string map {\x01 |} [string trim [lindex $cells 1]]]
-    set status_in_run($about) [string trim [lindex $cells 8]]
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells [split [string map {"\\|" \x01} $line] |]
+        if {[llength $cells] != 10 || [string trim [lindex $cells 0]] ne "" || [string trim [lindex $cells end]] ne ""} {
+            fail "$table_path line $number cannot be read: $line"
+        }
+        set about [string map {\x01 |} [string trim [lindex $cells 1]]]
+        set status_in_run($about) [string trim [lindex $cells 8]]
+    }
 }
+set values_path [file normalize [dict get $options -values]]
 
 # pending rows: NAME:spec:ROW  reason
 set pending_path [dict get $options -pending]
@@ -151,10 +161,13 @@ foreach line [split [read_text $pending_path] \n] {
         fail "$pending_path line $number cannot be read: $line"
     }
     set parts [split $key :]
-    if {[llength $parts] < 2 || ![string match [lindex $parts 0] kilnull] || [lindex $parts 1] ne "spec"} {
+    if {[llength $parts] < 2 || [lindex $parts 1] ne "spec"} {
         continue
     }
     foreach name $rows {
+        if {![string match [lindex $parts 0] [dict get $row_of($name) config]]} {
+            continue
+        }
         if {[llength $parts] == 2 || [string match [lindex [split [lindex $parts 2] /] 0] $name]} {
             if {![info exists pending($name)]} {
                 set pending($name) $reason
@@ -192,9 +205,16 @@ proc netlist_words {blocks} {
     return "$names extracted and the other blocks from their schematics"
 }
 
+# The spec folder of a bench's runs: slice_desired runs in its own configuration
+proc bench_folder {bench} {
+    if {$bench eq "slice_desired"} {
+        return $::desired_spec_folder
+    }
+    return $::spec_folder
+}
+
 proc where_folder {bench where} {
-    global spec_folder
-    return [file join $spec_folder $bench [regsub -all {[^A-Za-z0-9_.+-]} $where _]]
+    return [file join [bench_folder $bench] $bench [regsub -all {[^A-Za-z0-9_.+-]} $where _]]
 }
 
 proc row_netlist {name} {
@@ -696,7 +716,7 @@ proc sweep_table {sweeps} {
 
 proc plot_run {bench {spec_folder ""}} {
     if {$spec_folder eq ""} {
-        set spec_folder $::spec_folder
+        set spec_folder [bench_folder $bench]
     }
     if {[file isdirectory [file join $spec_folder $bench tt]]} {
         return [list [file join $spec_folder $bench tt] "tt without mismatch"]
@@ -726,11 +746,17 @@ lassign [deck_conditions [where_folder slice tt]] conditions release fast_end
 set sweeps [read_sweeps [dict get $options -sweeps]]
 
 set report [file join [file dirname $spec_folder] report.json]
-if {[file exists $report]} {
-    if {![regexp {"verdict":\s*"(\w+)"} [read_text $report] -> verdict]} {
-        fail "$report has no verdict"
+set desired_report [file join [file dirname $desired_spec_folder] report.json]
+if {[file exists $report] && [file exists $desired_report]} {
+    foreach path [list $report $desired_report] {
+        if {![regexp {"verdict":\s*"(\w+)"} [read_text $path] -> verdict]} {
+            fail "$path has no verdict"
+        }
+        lappend verdicts $verdict
     }
-    set source "The figures below are from [dict get $options -run], which ended with SIGNOFF $verdict."
+    set source "The figures below are from [dict get $options -run], which ended with SIGNOFF [lindex $verdicts 0] and SIGNOFF [lindex $verdicts 1]."
+} elseif {[file exists $report] || [file exists $desired_report]} {
+    fail "one of $report and $desired_report is missing: the two configurations' runs go together"
 } else {
     set source "The figures below are from single benches run with ``signoff sim``, not from a whole sign-off run, so some rows are marked as not in this run."
 }

@@ -1,37 +1,52 @@
 # Writes the README's table of results at typical, for the locked rows and the
-# project's own, from the values of the last `signoff run signoff/kilnull.toml`
-# (build/signoff/kilnull/spec/values.csv).
-# Usage: tclsh doc/results.tcl ?values.csv?
+# project's own, from the values of the last `signoff run` of
+# signoff/kilnull.toml and of signoff/kilnull_desired.toml
+# (build/signoff/kilnull/spec/values.csv and
+# build/signoff/kilnull_desired/spec/values.csv).
+# Usage: tclsh doc/results.tcl ?values.csv? ?desired values.csv?
 
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set values_path [file join $root build signoff kilnull spec values.csv]
-if {[llength $argv] > 0} {
-    set values_path [lindex $argv 0]
+set values_paths [list \
+    [file join $root build signoff kilnull spec values.csv] \
+    [file join $root build signoff kilnull_desired spec values.csv]]
+if {[llength $argv] > 2} {
+    puts stderr "usage: tclsh doc/results.tcl ?values.csv? ?desired values.csv?"
+    exit 1
+}
+foreach path $argv index {0 1} {
+    if {$path ne ""} {
+        lset values_paths $index $path
+    }
 }
 
 source [file join $root doc rows.tcl]
 
-if {![file readable $values_path]} {
-    puts stderr "results: cannot read $values_path; run signoff first"
-    exit 1
-}
-set handle [open $values_path r]
-set lines [split [string trim [read $handle]] \n]
-close $handle
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    puts stderr "results: $values_path has an unexpected header"
-    exit 1
-}
-foreach line [lrange $lines 1 end] {
-    lassign [csv::split $line] row where value unit netlist
-    lappend by_row($row) [list $where $value $netlist]
+# each row's values, and the spec folder of each bench
+foreach values_path $values_paths {
+    if {![file readable $values_path]} {
+        puts stderr "results: cannot read $values_path; run signoff first"
+        exit 1
+    }
+    set handle [open $values_path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        puts stderr "results: $values_path has an unexpected header"
+        exit 1
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value unit netlist
+        lappend by_row($row) [list $where $value $netlist]
+        set folder_of_row($row) [file dirname $values_path]
+    }
 }
 
 # rows that share a figure share its runs (a stretch row runs without
 # mismatch where its specification row runs with samples only)
-set rows [concat [read_rows [file join $root signoff kilnull.limits.toml]] [read_rows [file join $root signoff kilnull.toml]]]
+set rows [concat [read_rows [file join $root signoff kilnull.limits.toml]] [read_rows [file join $root signoff kilnull.toml]] \
+    [read_rows [file join $root signoff kilnull_desired.toml]]]
 foreach row $rows {
     set figure [dict get $row figure]
     if {[info exists by_row([dict get $row name])]} {
@@ -68,8 +83,6 @@ proc extracted_cells {spec bench} {
     }
     return "extracted: [join [lsort -unique $names] {, }]"
 }
-set spec_folder [file dirname $values_path]
-
 set table {}
 lappend table "| Row | Limit | Typical | Worst of samples at typical | Bench | Netlist |"
 lappend table "|---|---|---|---|---|---|"
@@ -109,7 +122,7 @@ foreach row $rows {
     set worst [expr {[llength $sampled] ? [tcl::mathfunc::$pick {*}$sampled] : ""}]
     set typical [expr {$typical eq "" ? "" : [format "%.2f %s" $typical $unit]}]
     set worst [expr {$worst eq "" ? "" : [format "%.2f %s" $worst $unit]}]
-    set netlist [extracted_cells $spec_folder $bench]
+    set netlist [extracted_cells $folder_of_row([dict get $row name]) $bench]
     if {$bench eq "model"} {
         set netlist "model, characterised on $netlist"
     }

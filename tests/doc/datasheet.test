@@ -23,7 +23,8 @@ proc read_file {path} {
 
 set abouts {}
 set benches {}
-foreach path [list [file join $root signoff kilnull.limits.toml] [file join $root signoff kilnull.toml]] {
+foreach path [list [file join $root signoff kilnull.limits.toml] [file join $root signoff kilnull.toml] \
+        [file join $root signoff kilnull_desired.toml]] {
     foreach row [read_rows $path] {
         dict set abouts [dict get $row name] [dict get $row about]
         dict set benches [dict get $row name] [lindex [split [dict get $row figure] .] 0]
@@ -74,22 +75,34 @@ set extracted_cells "* The cells of bench slice\n* kilnull_correlator, extracted
 set schematic_cells "* The cells of bench vga\n* kilnull_bias\n* kilnull_vga\n"
 
 # A run folder: values.csv, table.md with each row's status, the run
-# folders' cells and the slice deck; sweeps, pending list and pictures beside
+# folders' cells and the slice deck, for the slice configuration (spec) and
+# the desired-tone configuration (desired_spec, slice_desired's rows); sweeps,
+# pending list and pictures beside
 proc write_run {name lines statuses} {
     global scratch abouts benches slice_deck extracted_cells schematic_cells desired_logs
     set spec [file join $scratch $name spec]
+    set desired [file join $scratch $name desired_spec]
     file delete -force [file join $scratch $name]
-    write_file [file join $spec values.csv] "row,where,value,unit,netlist\n[join $lines \n]\n"
-    set table "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-    dict for {row status} $statuses {
-        append table "| [dict get $abouts $row] | limit | 0 | unit | tt | 0 | 0 | $status |\n"
+    set tables {}
+    foreach folder [list $spec $desired] {
+        dict set tables $folder "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        dict set csvs $folder "row,where,value,unit,netlist\n"
     }
-    write_file [file join $spec table.md] $table
+    dict for {row status} $statuses {
+        set folder [expr {[dict get $benches $row] eq "slice_desired" ? $desired : $spec}]
+        dict append tables $folder "| [dict get $abouts $row] | limit | 0 | unit | tt | 0 | 0 | $status |\n"
+    }
     foreach line $lines {
         lassign [split $line ,] row where
         set bench [dict get $benches $row]
-        set folder [file join $spec $bench [regsub -all {[^A-Za-z0-9_.+-]} $where _]]
+        set base [expr {$bench eq "slice_desired" ? $desired : $spec}]
+        dict append csvs $base "$line\n"
+        set folder [file join $base $bench [regsub -all {[^A-Za-z0-9_.+-]} $where _]]
         write_file [file join $folder cells.spice] [expr {$bench eq "vga" ? $schematic_cells : $extracted_cells}]
+    }
+    foreach folder [list $spec $desired] {
+        write_file [file join $folder table.md] [dict get $tables $folder]
+        write_file [file join $folder values.csv] [dict get $csvs $folder]
     }
     write_file [file join $spec slice tt run.sp] $slice_deck
     write_file [file join $spec slice tt cells.spice] $extracted_cells
@@ -97,11 +110,11 @@ proc write_run {name lines statuses} {
     write_file [file join $spec slice_weak tt_sample_1 cells.spice] $extracted_cells
     write_file [file join $spec slice_track tt run.sp] [string map {release=3u release=1.8u fast_on=1 fast_on=0} $slice_deck]
     write_file [file join $spec slice_track tt cells.spice] $extracted_cells
-    write_file [file join $spec slice_desired tt run.sp] [string map {leak_ua=32 "leak_ua=32 desired_ua=3.2" release=1.8u release=2u
+    write_file [file join $desired slice_desired tt run.sp] [string map {leak_ua=32 "leak_ua=32 desired_ua=3.2" release=1.8u release=2u
         fast_end=4.8u "fast_end=4.4u return_at=22.4u" 6.6u 25.4u} $slice_deck]
-    write_file [file join $spec slice_desired tt cells.spice] $extracted_cells
+    write_file [file join $desired slice_desired tt cells.spice] $extracted_cells
     dict for {corner text} $desired_logs {
-        write_file [file join $spec slice_desired $corner post.log] $text
+        write_file [file join $desired slice_desired $corner post.log] $text
     }
     write_file [file join $spec vga tt cells.spice] $schematic_cells
     write_file [file join $scratch $name noise_spec noise_spectrum tt_sample_2 cells.spice] $extracted_cells
@@ -126,7 +139,8 @@ proc generate {folder {values ""}} {
     }
     set out [file join $folder doc datasheet.rst]
     file delete $out
-    set status [catch {exec tclsh $script -values $values -sweeps [file join $folder sweeps.csv] \
+    set status [catch {exec tclsh $script -values $values -desired [file join $folder desired_spec values.csv] \
+        -sweeps [file join $folder sweeps.csv] \
         -pending [file join $folder pending] -noise [file join $folder noise_spec] -out $out 2>@1} output]
     set text [expr {[file exists $out] ? [read_file $out] : ""}]
     return [list $status $output $text]
@@ -193,6 +207,24 @@ test datasheet-missed {a row below its limit is shown as missed} -body {
     list $code [cell $text cancel_strong 5] [cell $text cancel_strong 8]
 } -result {0 {21.50 (-3.50)} missed}
 
+test datasheet-desired-run {the desired-tone row comes from its own configuration's values, with its pending reason} -body {
+    set lines [linsert $samples 0 {range_change_desired,tt,10.23,dB,schematic} {range_change_desired,ss_cold,13.67,dB,schematic}]
+    set folder [write_run desiredrun $lines [dict replace $statuses range_change_desired missed]]
+    write_file [file join $folder pending] "kilnull_desired:spec:range_change_desired  the kick at the join\nkilnull:spec:track_ratio  the model is not built yet\n"
+    lassign [generate $folder] code output text
+    list $code [cell $text range_change_desired 3] [cell $text range_change_desired 4] \
+        [string match "*Pending: the kick at the join*" [regsub -all {\s+} $text " "]] \
+        [file exists [file join $folder desired_spec values.csv]] \
+        [string match "*range_change_desired*" [read_file [file join $folder spec values.csv]]]
+} -result {0 {10.23 (-0.23)} {13.67 (-3.67)} 1 1 0}
+
+test datasheet-desired-missing {a missing desired-tone values file fails} -body {
+    set folder [write_run desiredmissing $samples $statuses]
+    file delete [file join $folder desired_spec values.csv]
+    lassign [generate $folder] code output text
+    list $code [string match "*cannot read*desired_spec/values.csv*" $output] $text
+} -result {1 1 {}}
+
 test datasheet-missing {a missing values file fails} -body {
     set folder [write_run missing $samples $statuses]
     lassign [generate $folder [file join $folder spec none.csv]] code output text
@@ -223,7 +255,7 @@ test datasheet-no-deck {a run without the slice deck fails} -body {
 
 test datasheet-no-desired-tone {a desired-tone deck without its tone fails} -body {
     set folder [write_run nodesired $samples $statuses]
-    write_file [file join $folder spec slice_desired tt run.sp] $slice_deck
+    write_file [file join $folder desired_spec slice_desired tt run.sp] $slice_deck
     lassign [generate $folder] code output text
     list $code [string match "*slice_desired deck sets no desired_ua*" $output]
 } -result {1 1}
@@ -238,14 +270,14 @@ test datasheet-desired-figures {the desired-tone figures land under their corner
 
 test datasheet-desired-no-log {a corner without its post.log fails} -body {
     set folder [write_run nolog $samples $statuses]
-    file delete [file join $folder spec slice_desired ss_cold post.log]
+    file delete [file join $folder desired_spec slice_desired ss_cold post.log]
     lassign [generate $folder] code output text
     list $code [string match "*cannot read *slice_desired/ss_cold/post.log*" $output] $text
 } -result {1 1 {}}
 
 test datasheet-desired-no-figure {a post.log without a figure fails} -body {
     set folder [write_run nofigure $samples $statuses]
-    set path [file join $folder spec slice_desired ff_hot post.log]
+    set path [file join $folder desired_spec slice_desired ff_hot post.log]
     write_file $path [regsub {image_track_db = [^\n]*\n} [read_file $path] ""]
     lassign [generate $folder] code output text
     list $code [string match "*slice_desired/ff_hot/post.log has no image_track_db*" $output] $text
@@ -253,7 +285,7 @@ test datasheet-desired-no-figure {a post.log without a figure fails} -body {
 
 test datasheet-desired-garbled {a post.log line that is not name = number fails} -body {
     set folder [write_run garbledlog $samples $statuses]
-    set path [file join $folder spec slice_desired tt post.log]
+    set path [file join $folder desired_spec slice_desired tt post.log]
     write_file $path [string map {"image_fast_db = 33.76" "image_fast_db = n/a"} [read_file $path]]
     lassign [generate $folder] code output text
     list $code [string match "*slice_desired/tt/post.log line 13 cannot be read*image_fast_db = n/a*" $output] $text
@@ -261,7 +293,7 @@ test datasheet-desired-garbled {a post.log line that is not name = number fails}
 
 test datasheet-desired-message {a message line in a post.log fails} -body {
     set folder [write_run messagelog $samples $statuses]
-    set path [file join $folder spec slice_desired ss_cold post.log]
+    set path [file join $folder desired_spec slice_desired ss_cold post.log]
     write_file $path "[read_file $path]slice: column wq is missing from slice.dat\n"
     lassign [generate $folder] code output text
     list $code [string match "*slice_desired/ss_cold/post.log line 17 cannot be read*" $output]
@@ -269,7 +301,7 @@ test datasheet-desired-message {a message line in a post.log fails} -body {
 
 test datasheet-desired-no-return {a desired-tone deck without its return fails} -body {
     set folder [write_run noreturn $samples $statuses]
-    set path [file join $folder spec slice_desired tt run.sp]
+    set path [file join $folder desired_spec slice_desired tt run.sp]
     write_file $path [string map {" return_at=22.4u" ""} [read_file $path]]
     lassign [generate $folder] code output text
     list $code [string match "*slice_desired deck sets no return_at*" $output]
