@@ -754,7 +754,7 @@ if {[file exists $report] && [file exists $desired_report]} {
         }
         lappend verdicts $verdict
     }
-    set source "The figures below are from [dict get $options -run], which ended with SIGNOFF [lindex $verdicts 0] and SIGNOFF [lindex $verdicts 1]."
+    set source "The figures below are from [dict get $options -run], which ended with SIGNOFF [lindex $verdicts 0] for signoff/kilnull.toml and SIGNOFF [lindex $verdicts 1] for signoff/kilnull_desired.toml."
 } elseif {[file exists $report] || [file exists $desired_report]} {
     fail "one of $report and $desired_report is missing: the two configurations' runs go together"
 } else {

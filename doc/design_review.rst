@@ -582,7 +582,12 @@ Cases 31 and 34 concern the residual floor and are not part of this change.
        clean-clone runs of commits bd9fdbe and fb08e5a took 168.2 and
        166.4 CPU-minutes, under the ceiling, and 33.5 and 31.5 minutes on
        8 cores, over the 30 minutes aimed at (Design failures, section
-       Benches).
+       Benches). slice_desired's three runs, which signoff started last,
+       now run in a configuration of their own beside the slice's, on the
+       same netlists, and the model bench and the drawn blocks'
+       configurations take less from the first runs. The clean-clone run of
+       commit ccfba93 took 1355 s (22.6 minutes) and 164.4 CPU-minutes
+       (Simulation settings, section Order of the runs).
      - the README's Simulation time and Simulation settings. Exist.
    * - B36
      - A lever on the residual floor that moves the notch's zeta (the TIA's

@@ -517,7 +517,7 @@ CI over its CPU ceiling (clean-clone run of commit b34c86b)
   one and each drawn block's configuration on one, and the next clean-clone
   run (commit b0d4756) took 1491 s and 154.6 CPU-minutes.
 
-CI over its 30-minute aim and its CPU ceiling (clean-clone runs of commits bd9fdbe, fb08e5a and f8ed0f8)
+CI over its 30-minute aim and its CPU ceiling (clean-clone runs of commits bd9fdbe, fb08e5a and f8ed0f8; fixed)
   With slice_desired's record at 24.6 us, the clean-clone .ci/run took
   2008 s, 33.5 minutes on 8 cores, within the 180 CPU-minute ceiling
   (168.2). The rows' stage of the slice configuration took 1528 s. Its runs
@@ -531,6 +531,18 @@ CI over its 30-minute aim and its CPU ceiling (clean-clone runs of commits bd9fd
   ceiling too, on the same work. A shorter record needs a shorter
   anneal at ss_cold, which anneals 1.56 times as long as ff_hot (section
   Slice), or KLU back in slice_desired once its stops are understood.
+  The project's rows moved into a file included before the locked limits
+  did not move slice_desired's runs forward (commit bbcbb2c; the run was
+  stopped after 9 minutes with the sample runs of the locked rows first), as
+  signoff starts the locked rows' runs first. KLU in slice_desired stopped
+  again at ff_hot and, with a shorter step limit, cost as much as the
+  default solver; the trapezoidal rule moved the residual (Simulation
+  settings, section Order of the runs). With the model bench and the drawn
+  blocks' configurations made to take less from the first runs, the next
+  run (commit c341cda) took 1787 s and 160.7 CPU-minutes, 13 s inside the
+  aim. slice_desired and its row then moved into a configuration of their
+  own, run beside the slice's from the start on the same netlists, and the
+  run of commit ccfba93 took 1355 s and 164.4 CPU-minutes.
 
 No operating point without mismatch (tt, ss_cold)
   The first slice decks that started from an operating point, by gmin

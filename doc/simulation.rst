@@ -236,11 +236,11 @@ CPU time of each bench
 ----------------------
 
 The table gives each bench's and each planted fault's ngspice CPU time in the
-clean-clone .ci/run of commit fb08e5a (166.4 CPU-minutes of user time by GNU
-time, 31.5 minutes on 8 cores). It was read from /proc while that run ran, by
+clean-clone .ci/run of commit ccfba93 (164.4 CPU-minutes of user time by GNU
+time, 22.6 minutes on 8 cores). It was read from /proc while that run ran, by
 adding up the CPU time of every ngspice process by the run folder that it
 worked in, so the model bench's Icarus runs and the post scripts are not in
-it. The table adds up to 156.6 minutes. The rest, about 10 minutes, went to
+it. The table adds up to 154.3 minutes. The rest, about 10 minutes, went to
 those, the tests, signoff's own processes, DRC, LVS and the extraction of the
 drawn cells.
 
@@ -252,78 +252,78 @@ drawn cells.
      - Bench or planted fault
      - Runs
      - CPU minutes
-   * - kilnull
+   * - kilnull_desired
      - slice_desired
      - 3
-     - 30.5
+     - 33.0
    * - kilnull
      - slice
      - 12
-     - 23.7
+     - 23.1
    * - kilnull
      - slice_weak
      - 9
-     - 18.0
-   * - kilnull
-     - fault range_switch_wrong_phase (model)
-     - 3
-     - 15.8
+     - 17.2
    * - kilnull
      - model
      - 3
-     - 15.5
+     - 15.7
    * - kilnull
-     - vga
-     - 12
-     - 9.7
+     - fault range_switch_wrong_phase (model)
+     - 3
+     - 13.0
    * - kilnull
      - integrator_loop
      - 9
-     - 8.3
+     - 9.6
    * - kilnull
-     - fault fast_pin_tied_high (slice_track)
-     - 3
-     - 6.3
+     - vga
+     - 12
+     - 9.1
    * - kilnull
      - slice_track
      - 3
-     - 6.1
-   * - kilnull
-     - startup
-     - 9
-     - 5.4
+     - 5.8
    * - kilnull
      - tia_loop
      - 9
-     - 4.7
+     - 5.7
+   * - kilnull
+     - fault fast_pin_tied_high (slice_track)
+     - 3
+     - 5.5
+   * - kilnull
+     - startup
+     - 9
+     - 5.1
    * - kilnull
      - fault startup_gate_wrong_node (startup)
      - 9
-     - 4.0
-   * - kilnull
-     - noise
-     - 9
-     - 1.5
+     - 3.4
    * - kilnull_integrator
      - integrator
      - 3
-     - 2.5
-   * - kilnull_integrator
-     - integrator_anneal
-     - 3
-     - 1.3
-   * - kilnull_integrator
-     - fault anneal_bias_on_ground (integrator_anneal)
-     - 3
-     - 1.0
+     - 2.3
    * - kilnull_correlator
      - correlator
      - 3
      - 2.2
+   * - kilnull
+     - noise
+     - 9
+     - 1.7
+   * - kilnull_integrator
+     - integrator_anneal
+     - 3
+     - 1.0
+   * - kilnull_integrator
+     - fault anneal_bias_on_ground (integrator_anneal)
+     - 3
+     - 0.9
 
 slice_desired's record grew from 13.4 to 24.6 us for the longer anneal and
 the return to the fast range, and without KLU each run takes about
-10 CPU-minutes. The operating point in place of the power-up cut the other
+10 CPU-minutes, 11 beside the slice configuration's runs. The operating point in place of the power-up cut the other
 slice decks by 10 to 25%. The clean-clone run of commit b34c86b, with the
 three configurations each on every core, had taken a quarter more CPU time
 for the same benches, so `make check` gives each drawn block's
@@ -337,15 +337,14 @@ many at once as it has jobs. The rows of the locked limits come first,
 whatever the order of the included files: with the project's rows moved into
 a file included before the limits (commit bbcbb2c), the clean-clone run still
 started the sample runs of the locked rows first, and it was stopped after
-9 minutes. In the clean-clone run of commit fb08e5a
-(read from the run folders' file times) the slice configuration's rows' stage
-took 1472 s on 8 cores. slice_desired's three runs, the longest at about
-10 minutes each, started 793 s in, and from 835 s on they were the only runs
-left, so five cores stood idle for the last 636 s. The runs of that stage add
-up to 8370 s of run time (each run's first to last file time), 1046 s on
-8 cores if none waited. The planted faults run after the rows, in 400 s, as
-long as the model bench's three runs under the fault
-range_switch_wrong_phase.
+9 minutes. In the clean-clone run of commit fb08e5a (read from the run
+folders' file times) the slice configuration's rows' stage took 1472 s on
+8 cores. slice_desired's three runs, the longest at about 10 minutes each,
+started 793 s in, and from 835 s on they were the only runs left, so five
+cores stood idle for the last 636 s. The runs of that stage add up to 8370 s
+of run time (each run's first to last file time), 1046 s on 8 cores if none
+waited. The planted faults run after the rows, in 400 s, as long as the
+model bench's three runs under the fault range_switch_wrong_phase.
 
 Three changes shorten what comes before and after slice_desired's runs:
 
@@ -367,15 +366,36 @@ Three changes shorten what comes before and after slice_desired's runs:
   runs had ended the faults' stage.
 - `make check` runs the tests and the two drawn blocks' configurations at
   niceness 5, so that they take less from the slice configuration's first
-  runs and more of the cores that it leaves idle while slice_desired's runs
-  end. They need about 14 CPU-minutes in all.
+  runs and more of the cores that it leaves idle at its end. They need about
+  14 CPU-minutes in all, and they still end well before it: in the
+  clean-clone run of commit ccfba93 the correlator's configuration ended
+  after 15 minutes (its DRC took 713 s there, against 66 s at normal
+  priority in the run of fb08e5a) and the integrator's after 20 minutes.
+
+These three changes cut the wait before slice_desired's runs and the
+faults' stage. In the clean-clone run of commit c341cda they started
+706 to 742 s in, the rows' stage took 1457 s and the faults' stage 319 s,
+and the whole run 1787 s, 13 s inside the 30 minutes aimed at. The runs
+themselves, 670 s at ff_hot alone on the machine, still ended the stage.
+
+slice_desired and its row range_change_desired therefore moved into a
+configuration of their own, signoff/kilnull_desired.toml, which `make check`
+runs with three jobs beside the slice configuration from the start. It
+simulates the same netlists: both configurations include the slice's cells
+from signoff/slice/cells.toml, and its corners are a copy of the locked
+ones, which tests/config/configs.test holds equal. In the clean-clone run of
+commit ccfba93 the three runs took 33.0 CPU-minutes and ended after 1100 s,
+the slice configuration's rows' stage took 1040 s and its faults' stage
+304 s, and the whole run 1355 s and 164.4 CPU-minutes, against 160.7 for
+c341cda: the runs side by side cost a little more CPU time each.
 
 slice_desired itself stays without KLU. In 5 minutes, six runs side by side,
 KLU with a 1.5 ns limit reached 11.0 to 11.9 us at the three corners and KLU
 with 1 ns 9.5 to 9.6 us, where the default solver with 2 ns averages 10.9 us
-(678 s for 24.6 us at tt), so neither is cheaper, and a 4 ns limit without KLU took as long as 2 ns at ss_cold
-(661 s) and stopped at tt and ff_hot with "timestep too small" at refip
-(trial runs on the decks of the sign-off run of fb08e5a, 0 degrees). With
+(678 s for 24.6 us at tt), so neither is cheaper, and a 4 ns limit without
+KLU took as long as 2 ns at ss_cold (661 s) and stopped at tt and ff_hot with
+"timestep too small" at refip (trial runs on the decks of the sign-off run of
+fb08e5a, 0 degrees). With
 the trapezoidal rule and the 2 ns limit the runs took 40% less CPU time, but
 the fast range's residual without mismatch moved from 0.31 to 0.57 mV at
 ff_hot (cancel_db 66.10 to 60.77 dB), and with it the row's figure, so the
@@ -449,6 +469,17 @@ latest.
      - 2363 s
      - 183.1 min
      - documents only after fb08e5a, same verdicts; every stage slower
+   * - c341cda
+     - 1787 s
+     - 160.7 min
+     - the model bench's correlator deck with KLU and its model runs side by
+       side, the tests and the drawn blocks' configurations at niceness 5;
+       same values as fb08e5a but for the two model rows
+   * - ccfba93
+     - 1355 s
+     - 164.4 min
+     - slice_desired in a configuration of its own beside the slice's, with
+       the same values as c341cda
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times
