@@ -480,6 +480,10 @@ latest.
      - 164.4 min
      - slice_desired in a configuration of its own beside the slice's, with
        the same values as c341cda
+   * - 3a1d673
+     - 1188 s
+     - 141.0 min
+     - documents only after ccfba93, same values and verdicts
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times

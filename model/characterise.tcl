@@ -427,7 +427,7 @@ proc char::main {} {
     set plain_path [file join $folder model_no_hd3.params]
     char::write_params $plain_path $plain [dict create note "as model.params with the third-harmonic current removed"]
     # the four runs side by side, each writing its own record, so that the
-    # bench ends about 25 s sooner (Simulation settings)
+    # bench ends about 30 s sooner (Simulation settings)
     set runs {}
     foreach {name given} [list \
         fast [list fast_us $fast_us stop_us [expr {1.0 + $fast_us}]] \
