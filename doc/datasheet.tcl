@@ -101,37 +101,37 @@ foreach path [list $limits_path $config_path $desired_config_path] source {locke
 
 # values of the two runs: row,where,value,unit,netlist; table.md beside each
 # says which rows that run had
-foreach values_path [list $values_path $desired_values_path] {
-    set lines [split [string trim [read_text $values_path]] \n]
+foreach run_values [list $values_path $desired_values_path] {
+    set lines [split [string trim [read_text $run_values]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        fail "$values_path has an unexpected header"
+        fail "$run_values has an unexpected header"
     }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
-            fail "$values_path line $number cannot be read: $line"
+            fail "$run_values line $number cannot be read: $line"
         }
         lassign $fields name where value unit netlist
         if {![info exists row_of($name)]} {
-            fail "$values_path line $number names row $name, which no configuration has"
+            fail "$run_values line $number names row $name, which no configuration has"
         }
         if {![is_number $value]} {
-            fail "$values_path line $number: '$value' is not a finite number"
+            fail "$run_values line $number: '$value' is not a finite number"
         }
         if {$unit ne [dict get $row_of($name) unit]} {
-            fail "$values_path line $number gives $name in '$unit', and the row is in '[dict get $row_of($name) unit]'"
+            fail "$run_values line $number gives $name in '$unit', and the row is in '[dict get $row_of($name) unit]'"
         }
         if {![regexp {^([^ ,]+)( |,|$)} $where -> corner] || $corner ni $corner_names} {
-            fail "$values_path line $number: '$where' is at no corner of $limits_path"
+            fail "$run_values line $number: '$where' is at no corner of $limits_path"
         }
         if {$netlist ni {schematic configured layout}} {
-            fail "$values_path line $number: unknown netlist '$netlist'"
+            fail "$run_values line $number: unknown netlist '$netlist'"
         }
         lappend values($name) [list $value $where]
     }
 
-    set table_path [file join [file dirname $values_path] table.md]
+    set table_path [file join [file dirname $run_values] table.md]
     set lines [split [string trim [read_text $table_path]] \n]
     if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
         fail "$table_path has an unexpected header"
@@ -147,7 +147,6 @@ foreach values_path [list $values_path $desired_values_path] {
         set status_in_run($about) [string trim [lindex $cells 8]]
     }
 }
-set values_path [file normalize [dict get $options -values]]
 
 # pending rows: NAME:spec:ROW  reason
 set pending_path [dict get $options -pending]
