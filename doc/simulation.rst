@@ -484,6 +484,11 @@ latest.
      - 1188 s
      - 141.0 min
      - documents only after ccfba93, same values and verdicts
+   * - 23260c9
+     - 1343 s
+     - 161.6 min
+     - a variable renamed in the datasheet generator, same values and
+       verdicts
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times
