@@ -78,9 +78,10 @@ sweeps:
 # quarter more CPU time. The tests and the drawn blocks' configurations run
 # at a lower priority, so that they take less from the slice configuration's
 # first runs and more of the cores that it leaves idle at its end (Simulation
-# settings, section Order of the runs). Niceness 5 still gives each of them
-# about a quarter of a core on a full machine, so none of their tools waits
-# for long.
+# settings, section Order of the runs). At niceness 5 they still end well
+# inside the slice's run, although their tools wait: in the clean-clone run of
+# commit ccfba93 the correlator's DRC took 713 s against 66 s at normal
+# priority, and that configuration ended after 15 minutes.
 SLICE_JOBS := $(shell nproc)
 LOW := nice -n 5
 

@@ -491,11 +491,13 @@ KLU with a 2 ns step stopped a desired-tone run (ff_hot)
   Once the slice decks started from an operating point, the sign-off deck
   itself stopped the same way at ff_hot with the desired tone at 0 degrees,
   at 23.17 us, after the return to the fast range, with the step at
-  2.5e-21 s. Rerun on the deck of commit 499cda9 (its sign-off run folder
-  copied, `option klu` added) it stopped at the same time, while tt and
-  ss_cold completed in 566 and 537 s of CPU time, against 678 s at tt
-  without KLU. slice_desired runs without KLU, and the other slice decks,
-  every run of which has completed, keep it.
+  2.5e-21 s. Rerun on the decks that the clean-clone sign-off run of commit
+  fb08e5a wrote (`option klu` added) it stopped at the same time, while tt
+  and ss_cold completed in 566 and 537 s of CPU time, against 678 s at tt
+  without KLU. Without KLU but with a 4 ns step limit the same decks stopped
+  the same way at tt (2.17 us) and ff_hot (0.32 us). slice_desired runs
+  without KLU and with the 2 ns limit, and the other slice decks, every
+  sign-off run of which has completed, keep KLU.
 
 KLU and a 2 ns step in the correlator deck moved the model (tt)
   To cut the model bench's time, its correlator deck was tried with the

@@ -23,7 +23,7 @@ foreach path $argv index {0 1} {
 
 source [file join $root doc rows.tcl]
 
-# each row's values, and the spec folder of each bench
+# each row's values, and the spec folder of the run that gave them
 foreach values_path $values_paths {
     if {![file readable $values_path]} {
         puts stderr "results: cannot read $values_path; run signoff first"

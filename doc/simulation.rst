@@ -366,8 +366,10 @@ Three changes shorten what comes before and after slice_desired's runs:
   runs had ended the faults' stage.
 - `make check` runs the tests and the two drawn blocks' configurations at
   niceness 5, so that they take less from the slice configuration's first
-  runs and more of the cores that it leaves idle at its end. They need about
-  14 CPU-minutes in all, and they still end well before it: in the
+  runs and more of the cores that it leaves idle at its end. At normal
+  priority, in the clean-clone run of commit bbcbb2c, the tests ended after
+  1.5 minutes and the correlator's and integrator's configurations after 4
+  and 8, each on one core; at niceness 5 they still end well before it: in the
   clean-clone run of commit ccfba93 the correlator's configuration ended
   after 15 minutes (its DRC took 713 s there, against 66 s at normal
   priority in the run of fb08e5a) and the integrator's after 20 minutes.

@@ -122,6 +122,11 @@ proc model::finish {handle} {
     if {![file exists $record]} {
         error "model: the run wrote no record\n$output"
     }
+    return [model::figures $options $record]
+}
+
+# Figures of a run's record, from its options' release and stop times
+proc model::figures {options record} {
     set release [expr {1e-6 * [dict get $options release_us]}]
     set stop [expr {1e-6 * [dict get $options stop_us]}]
     return [model::measure $record $release $stop]
@@ -167,10 +172,7 @@ proc model::measure {record release stop} {
 # returns a dict of figures
 proc model::run {given} {
     set options [model::options $given]
-    set record [model::simulate $options]
-    set release [expr {1e-6 * [dict get $options release_us]}]
-    set stop [expr {1e-6 * [dict get $options stop_us]}]
-    return [model::measure $record $release $stop]
+    return [model::figures $options [model::simulate $options]]
 }
 
 proc model::main {arguments} {
