@@ -491,6 +491,11 @@ latest.
      - 161.6 min
      - a variable renamed in the datasheet generator, same values and
        verdicts
+   * - c64b769
+     - 1203 s
+     - 147.4 min
+     - comments, documents and model::figures shared by the model's runner,
+       same values and verdicts
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times
