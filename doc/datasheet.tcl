@@ -611,13 +611,14 @@ proc desired_table {} {
     return [list_table $widths [list Figure Unit {*}$corner_names] $body]
 }
 
-# README's pin table and the paragraph under it
+# A README section's table and the paragraphs under it: the pins, and the
+# conditions of the settling figure
 
-proc readme_pins {} {
+proc readme_section {heading} {
     global root
     set path [file join $root README.md]
-    if {![regexp {\n## Ports of kilnull_slice\n(.*?)\n## } [read_text $path] -> section]} {
-        fail "$path has no section Ports of kilnull_slice"
+    if {![regexp "\n## $heading\n(.*?)\n## " [read_text $path] -> section]} {
+        fail "$path has no section $heading"
     }
     set table {}
     set text {}
@@ -635,7 +636,7 @@ proc readme_pins {} {
         }
     }
     if {[llength $table] < 2 || [llength $text] == 0} {
-        fail "$path: the section Ports of kilnull_slice has no table or no text"
+        fail "$path: the section $heading has no table or no text"
     }
     return [list $table [join $text "\n\n"]]
 }
@@ -740,7 +741,8 @@ proc figure {image caption} {
 
 # Gather
 
-lassign [readme_pins] pin_table pin_text
+lassign [readme_section "Ports of kilnull_slice"] pin_table pin_text
+set settle_text [lindex [readme_section "Default bench conditions"] 1]
 lassign [deck_conditions [where_folder slice tt]] conditions release fast_end
 set sweeps [read_sweeps [dict get $options -sweeps]]
 
@@ -904,6 +906,7 @@ Specification
 ~~~~~~~~~~~~~
 "
 lappend document [row_table locked]
+lappend document "$settle_text\n"
 lappend document {Tracking range and range change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -381,6 +381,13 @@ readings, with a B in front to keep them apart from the cases above.
        tt) equals the slice bench's (618.17 mV), both in the clean-clone
        run of commit b0d4756.
      - slice_desired, uncancelled_mv. Exists.
+   * - B37
+     - The settling figure needs the leakage on before clear's release, and
+       tia_loop's estimated loads overstate the slice's common-mode TIA
+       margin.
+     - minor
+     - README and datasheet state both conditions.
+     - Documents only.
 
 Review of the annealed range change
 -----------------------------------
