@@ -496,6 +496,11 @@ latest.
      - 147.4 min
      - comments, documents and model::figures shared by the model's runner,
        same values and verdicts
+   * - 0694fa1
+     - 1179 s
+     - 144.0 min
+     - documents, and the datasheet generator's settling paragraph with its
+       test, same verdicts and the same figures in every datasheet table
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times
