@@ -107,7 +107,7 @@ signoff/kilnull.limits.toml is an unchanged copy of the locked limits, and `sign
 | fast | input | CMOS, 3.3 V | high selects fast acquisition, low selects tracking |
 | clear | input | CMOS, 3.3 V | high holds both weights at zero |
 
-The source driving rxp and rxn may have any resistance from 2 kOhm per side to open circuit, with up to 0.5 pF per side of capacitance besides the slice's own. The TIA keeps its phase margin over that whole range (tia_loop bench). tia_loop loads the TIA with estimates of the VGA outputs (0.4 pF per side) and of the correlator inputs (2 pF, 200 kOhm to vocm and 40 fF of gate for each), not with those cells. The slice's own common-mode margin is lower than the tables give, by about 8 degrees: broken in the slice itself, less its integrators, the TIA's common-mode loop read 63.0 degrees at tt and 56.4 degrees at ff, 3.6 V, -40 C (trial decks, not kept), where the tables give 70.90 and 64.02 degrees from tia_loop. The differential margins agree within a few degrees, and both loops keep more than the 45 degrees asked.
+The source driving rxp and rxn may have any resistance from 2 kOhm per side to open circuit, with up to 0.5 pF per side of capacitance besides the slice's own. The TIA keeps its phase margin over that whole range (tia_loop bench). tia_loop loads the TIA with estimates of the VGA outputs (0.4 pF per side) and of the correlator inputs (2 pF, 200 kOhm to vocm and 40 fF of gate for each), not with those cells. The slice's own common-mode margin is lower than the tables give, by about 8 degrees, in trial decks that are not kept: tia_loop's deck with the two extracted correlators in place of the estimate read 63.5 degrees at tt, and the TIA's loop broken in the slice itself, less its integrators, read 63.0 degrees at tt and 56.4 degrees at ff, 3.6 V, -40 C (that trial's netlist was not recorded), where the tables give 70.90 and 64.02 degrees. The differential margins in the same trials agree with the tables within a few degrees, and both loops keep more than the 45 degrees asked.
 
 ## Blocks
 
@@ -134,7 +134,7 @@ The integrator is two cells so that integrator_loop can break the OTA's loops be
 | outputs | 0.3 pF per side |
 | controls | 1 ns edges through 100 Ohm |
 
-The fast-range settling figure (``settle``) is for a leakage that has been on for at least 0.8 us when clear is released, as on the slice bench, which starts it at its zero crossing. A leakage switched on as clear is released can take longer than 2 us to settle at ss_cold without mismatch. Each correlator input couples the TIA output through 2 pF with 200 kOhm to vocm (0.4 to 0.5 us at ss_cold). Whatever charge that network holds at the release decays with this time constant, and while it does the TIA output carries a differential DC of a few millivolts, which holds a null of 65 to 74 dB up to 2 dB away from its final value. With mismatch the offsets limit the cancellation to far less (41.5 to 49.7 dB in the sign-off samples), which hides the tail, and the samples settle within 1.09 us. A simulation with the leakage at another phase must start it at its zero crossing, or hold clear for several of these time constants, since an operating point taken mid-cycle charges the coupling capacitors.
+The fast-range settling figure (``settle``) is for a leakage that has been on for at least 0.8 us when clear is released, as on the slice bench, which starts it at its zero crossing. A leakage switched on as clear is released can take longer than 2 us to settle at ss_cold without mismatch: 2.05 to 2.2 us at 180 and 200 degrees from I, in trial runs of the slice bench's circuit (correlator and integrator extracted, settling read two-sided on one-cycle windows, not kept). Each correlator input couples the TIA output through 2 pF with 200 kOhm to vocm (0.4 to 0.5 us at ss_cold). Whatever charge that network holds at the release decays with this time constant, and while it does the TIA output carries a differential DC of a few millivolts, which in those trials held a null of 65 to 74 dB up to 2 dB away from its final value. With mismatch the offsets limit the cancellation to far less (41.5 to 49.7 dB in the sign-off samples), which hides the tail, and the samples settle within 1.09 us. A simulation with the leakage at another phase must start it at its zero crossing, or hold clear for several of these time constants, since an operating point taken mid-cycle charges the coupling capacitors.
 
 ## Repository
 
