@@ -501,6 +501,11 @@ latest.
      - 144.0 min
      - documents, and the datasheet generator's settling paragraph with its
        test, same verdicts and the same figures in every datasheet table
+   * - 4016d52
+     - 1263 s
+     - 152.6 min
+     - documents only after 0694fa1, same verdicts and the same figures in
+       every datasheet table
 
 The same work varied by about 15% from run to run on this machine. With the
 drawn cells each transistor a finger, a slice run at tt was about three times

@@ -69,7 +69,7 @@ A real-number SystemVerilog model of the slice (model/) carries the records that
 
 ## Simulation time
 
-The whole `.ci/run` of commit ccfba93 on a clean clone with an empty HOME took 1355 s on the 8-core machine where the project is developed (22.6 minutes, 164.4 CPU-minutes of user time by GNU time, and about one minute of system time), within both the 30 minutes aimed at on 8 cores and the ceiling of 180 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes (roughly 85 minutes there, an estimate that was not run). The `signoff run` of signoff/kilnull.toml takes most of it, 1040 s for its rows and 304 s for its three planted faults; signoff/kilnull_desired.toml's three runs, 33.0 CPU-minutes in all, run beside it from the start and end after 1100 s. Four more clean-clone runs of the same work, of commits 3a1d673 (documents only after ccfba93), 23260c9 (a variable renamed in the datasheet generator), c64b769 (comments, documents and a shared procedure in the model's runner) and 0694fa1 (documents, the datasheet generator's settling paragraph and its test), with the same verdicts and the same values (for 0694fa1, the same figures in every datasheet table, read by running the generator on its run), took 1188 s and 141.0 CPU-minutes, 1343 s and 161.6 CPU-minutes, 1203 s and 147.4 CPU-minutes, and 1179 s and 144.0 CPU-minutes, so the run of ccfba93 is the worst of the five and the one that this paragraph gives. The clean-clone run of commit c341cda, with slice_desired still in signoff/kilnull.toml, took 1787 s and 160.7 CPU-minutes, because those three runs started last there. Simulation settings tables each bench's CPU time, gives the order in which signoff starts the runs, and keeps the earlier clean-clone runs.
+The whole `.ci/run` of commit ccfba93 on a clean clone with an empty HOME took 1355 s on the 8-core machine where the project is developed (22.6 minutes, 164.4 CPU-minutes of user time by GNU time, and about one minute of system time), within both the 30 minutes aimed at on 8 cores and the ceiling of 180 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes (roughly 85 minutes there, an estimate that was not run). The `signoff run` of signoff/kilnull.toml takes most of it, 1040 s for its rows and 304 s for its three planted faults; signoff/kilnull_desired.toml's three runs, 33.0 CPU-minutes in all, run beside it from the start and end after 1100 s. Five more clean-clone runs of the same work, of commits 3a1d673 (documents only after ccfba93), 23260c9 (a variable renamed in the datasheet generator), c64b769 (comments, documents and a shared procedure in the model's runner), 0694fa1 (documents, the datasheet generator's settling paragraph and its test) and 4016d52 (documents only after 0694fa1), with the same verdicts and the same values (for 0694fa1 and 4016d52, the same figures in every datasheet table, read by running the generator on each run), took 1188 s and 141.0 CPU-minutes, 1343 s and 161.6 CPU-minutes, 1203 s and 147.4 CPU-minutes, 1179 s and 144.0 CPU-minutes, and 1263 s and 152.6 CPU-minutes, so the run of ccfba93 is the worst of the six and the one that this paragraph gives. The clean-clone run of commit c341cda, with slice_desired still in signoff/kilnull.toml, took 1787 s and 160.7 CPU-minutes, because those three runs started last there. Simulation settings tables each bench's CPU time, gives the order in which signoff starts the runs, and keeps the earlier clean-clone runs.
 
 ## Running
 
